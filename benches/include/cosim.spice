@@ -1,0 +1,24 @@
+* ============================================================================
+* cosim.spice   control logic in Icarus through d_cosim
+* ============================================================================
+.model ctrl_vvp  d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/logic/legato_ctrl.vvp"]
+* One threshold, because a clock that passes through X on its edge makes
+* two rising edges in Icarus.
+.model to_logic  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
+
+Ain   [ph1 ph2 rst_n q] [ph1_d ph2_d rst_n_d q_d] to_logic
+Actrl [ph1_d ph2_d rst_n_d q_d]
++ [rst_p2_d atrk_p2_d atop_p2_d asmp_p2_d afb_p2_d asum_p2_d aref_p2_d bsmp_p2_d
++  bfb_p2_d bsum_p2_d bref_p2_d rst_p1_d atrk_p1_d atop_p1_d asmp_p1_d afb_p1_d
++  asum_p1_d aref_p1_d bfb_p1_d bsum_p1_d bref_p1_d alat_p1_d blat_p1_d
++  d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d dvalid_d] ctrl_vvp
+Aout
++ [rst_p2_d atrk_p2_d atop_p2_d asmp_p2_d afb_p2_d asum_p2_d aref_p2_d bsmp_p2_d
++  bfb_p2_d bsum_p2_d bref_p2_d rst_p1_d atrk_p1_d atop_p1_d asmp_p1_d afb_p1_d
++  asum_p1_d aref_p1_d bfb_p1_d bsum_p1_d bref_p1_d alat_p1_d blat_p1_d]
++ [rst_p2 atrk_p2 atop_p2 asmp_p2 afb_p2 asum_p2 aref_p2 bsmp_p2
++  bfb_p2 bsum_p2 bref_p2 rst_p1 atrk_p1 atop_p1 asmp_p1 afb_p1
++  asum_p1 aref_p1 bfb_p1 bsum_p1 bref_p1 alat_p1 blat_p1] to_analog
+

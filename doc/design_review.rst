@@ -1,0 +1,143 @@
+.. ============================================================================
+.. design_review.rst    findings of the plan reviews and their tests
+.. ============================================================================
+
+Design review
+=============
+
+1 Method
+--------
+
+The plan was reviewed from the specification and the plan alone, before any
+design work. Each finding below was worked as a concrete case through the plan
+and then fixed in the plan and the limits. A second reading of the plan and
+the specification added the cases C1 to C3, which were checked against the
+first-cut circuits.
+
+2 Findings
+----------
+
+The findings, their failing cases, fixes and the tests that cover them are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A flipped reference sign makes two decision streams equal, the
+       minimum-norm fit splits the weight between them and every weight
+       stays positive.
+     - serious
+     - The calibration engine refuses a rank-deficient matrix, identical
+       streams, a negative weight and a weight ratio outside 0.45 to 0.65.
+     - A calibration test that flips each stage in turn. It comes with the
+       calibration engine, which is not built yet.
+   * - R2
+     - A full-scale tone at 0.225 f_s leaks into a stop band that starts at
+       the band edge, and the weights fit the signal (47.5 dB in band).
+     - serious
+     - The record is windowed and the stop band starts a guard above f_N/2,
+       with 100 dB of rejection.
+     - A calibration test with a tone within 10 % of the band edge, and
+       model_sndr. Both come with the model and the engine.
+   * - R3
+     - With VREF = 0.55 V, a 15 mV stage offset and a 27 mV comparator
+       error, the first residue reaches 0.529 V.
+     - serious
+     - FS is 0.5 V throughout, VREF = 0.515 V and the output offset budget
+       is 7.5 mV.
+     - The row residue_range at every corner, and the project row
+       stage_offset, which holds the input-referred offset of both arrays
+       over 30 fixed-seed samples to the tighter budget of C1.
+   * - R4
+     - Kind models alone runs no DRC, LVS or extraction of the drawn MDAC.
+     - serious
+     - The drawn core gets its layout key and its own configuration of kind
+       analog.
+     - signoff/mdac.toml in CI. It comes with the layout, which is not
+       drawn yet.
+   * - R5
+     - At Ron·C = 150 ns the stored residue is 0.9 % off at cold and the
+       in-loop switches cost up to 28 degrees.
+     - serious
+     - 30 ns for every switch between a sampling array and the OTA output or
+       in the loop, 150 ns for input tracking.
+     - mdac_settle reads the partner array after its top plate opens,
+       ota_loop runs both configurations with the real switches, and the
+       project rows loop_switch_rc and track_switch_rc run sw_ron at every
+       corner.
+   * - R6
+     - An OTA that alone gives 81 degrees needs about 19 uW.
+     - serious
+     - The 30 ns switch rule keeps the loss to 3 to 6 degrees and the OTA
+       budget is 12 uW.
+     - ota_loop at every corner and adc_power at typical.
+   * - R7
+     - In d_cosim the logic draws no current, so 2 to 3 uW were missing.
+     - minor
+     - adc_power runs the synthesised logic on the kit's cells at transistor
+       level, and the weight clocks are gated.
+     - adc_power.
+   * - R8
+     - The model's noise had no source.
+     - minor
+     - The model's benches run .noise and kT/C at their own corner.
+     - model_sndr at every corner. It comes with the model.
+   * - R9
+     - Control signals timed by CLK changed inside the 5 ns non-overlap gap at
+       the fast corner.
+     - minor
+     - The logic is clocked by PH1 and PH2 from the clock generator, and each
+       array has a decision latch that closes at the end of its phi1.
+     - adc_convert prints ctrl_margin_ns, held by the project row ctrl_margin
+       at 5 ns or more.
+   * - R10
+     - An over-range input left the OTA saturated into the next transfer.
+     - minor
+     - The OTA is reset from phi2 of cycle 12 to the end of phi1 of cycle 0.
+     - The over-range pair in adc_convert, whose second word is judged
+       against the line.
+   * - R11
+     - The longest run was planned twice per corner.
+     - minor
+     - adc_convert prints the model agreement itself, and the
+       whole-converter benches set their minutes.
+     - The CI time recorded in the README.
+   * - R12
+     - The noise budget had 6 % margin at nominal MIM values.
+     - minor
+     - The budget is restated at cap bcs with switch, second-stage and CMFB
+       terms, 1.2 pF per array side and Cc of at least 1.2 pF.
+     - The noise row at every corner at 85 C.
+   * - C1
+     - With G = 1.85, a +0.5 V input and 4 mV of OTA offset, x0 = 1.008 and
+       x1 = 1.004 of full scale. At 6 mV the residues diverge and inputs above
+       0.496 V clip. No row saw it, because adc_convert has no mismatch and
+       its inputs stopped at 0.48 V.
+     - serious
+     - The input-referred stage offset (OTA offset and charge injection) is
+       budgeted at 3 mV, which keeps x1 inside full scale at +0.5 V.
+     - The project row stage_offset (every one of 30 fixed-seed samples),
+       and adc_convert converts +0.5 V and -0.5 V inside residue_peak and
+       the word error.
+   * - C2
+     - A tracking switch of 150 ns at mid-supply and 30 ns at full scale
+       gives a -55 dBc third harmonic for a 9 kHz full-scale sine.
+     - minor
+     - The tracking switches are sized for 30 ns at the worst input level.
+     - The project row track_switch_rc runs sw_ron over the input range at
+       every corner.
+   * - C3
+     - A tone near the band edge puts its second and third harmonics out of
+       band and in the stop band, so in-band distortion is not measured.
+     - minor
+     - model_sndr also calibrates and measures with a full-scale tone below
+       a third of the band edge and prints the lower SNDR as sndr_db.
+     - model_sndr. It comes with the model, and the rule stands in the
+       pending list until then.

@@ -1,0 +1,178 @@
+# ============================================================================
+# test_convert.py    adc_convert measurement on signals with known answers
+# ============================================================================
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from meas import convert  # noqa: E402
+
+PERIOD = 1 / 260e3
+SUPPLY = 1.2
+STEP = 10e-9
+INPUTS = [-0.48, -0.36, -0.24, -0.12, 0.0, 0.12, 0.24, 0.36, 0.48, 0.5, 0.6, -0.5]
+STAGES = {"A": (1.84, 0.86, 0.004), "B": (1.86, 0.89, -0.006)}
+
+
+# ----------------------------------------------------------------------------
+# Synthetic converter
+# ----------------------------------------------------------------------------
+def convert_ideal(value, stages=STAGES, flip=None):
+    """Residues x0..x11 and decisions y1..y12 of a behavioural loop."""
+    residues, decisions = [value], []
+    for cycle in range(1, 13):
+        decision = 1 if residues[-1] >= 0 else -1
+        decisions.append(decision)
+        if cycle == 12:
+            break
+        gain, step, offset = stages["B" if cycle % 2 else "A"]
+        sign = -1 if flip == cycle else 1
+        residues.append(gain * residues[-1] - sign * step * decision + offset)
+    return np.array(residues), np.array(decisions)
+
+
+def waveforms(inputs_v, settle=1, swap_track_edge=False, stages=STAGES):
+    """Uniformly sampled residue, decision, input and tracking waveforms."""
+    values = [inputs_v[0]] * settle + list(inputs_v)
+    start0 = 2 * PERIOD
+    total = start0 + (len(values) + 1) * 13 * PERIOD
+    time = np.arange(0, total, STEP)
+    residue = np.zeros_like(time)
+    decision = np.zeros_like(time)
+    track = np.zeros_like(time)
+    source = np.zeros_like(time)
+    for index, value in enumerate(values):
+        start = start0 + index * 13 * PERIOD
+        residues, decisions = convert_ideal(value / convert.FULL_SCALE_V, stages)
+        tracking = (time > start - 0.5 * PERIOD - 13 * PERIOD + 13 * PERIOD) & (time <= start)
+        track[tracking] = SUPPLY
+        source[(time > start - 13 * PERIOD + PERIOD) & (time <= start + PERIOD)] = value
+        for cycle in range(12):
+            begin = start + cycle * PERIOD
+            residue[(time > begin) & (time <= begin + PERIOD)] = residues[cycle] * convert.FULL_SCALE_V
+        for cycle in range(1, 13):
+            begin = start + (cycle - 1) * PERIOD + PERIOD / 2 + 50e-9
+            decision[(time > begin) & (time <= begin + PERIOD)] = SUPPLY if decisions[cycle - 1] > 0 else 0.0
+    if swap_track_edge:
+        track = SUPPLY - track
+    return {"time": time, "residue": residue, "decision": decision, "input": source, "track": track}
+
+
+def write_wrdata(path, vectors):
+    columns = []
+    for name in convert.COLUMNS:
+        columns += [vectors["time"], vectors[name]]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+def test_stage_fit_recovers_both_arrays():
+    records = convert.conversions(waveforms(INPUTS), PERIOD, SUPPLY)
+    results, *_ = convert.figures(records, INPUTS)
+    assert results["gain_a"] == pytest.approx(1.84, abs=1e-3)
+    assert results["gain_b"] == pytest.approx(1.86, abs=1e-3)
+    assert results["ref_step_a"] == pytest.approx(0.86, abs=1e-3)
+    assert results["ref_step_b"] == pytest.approx(0.89, abs=1e-3)
+    assert results["offset_a_mv"] == pytest.approx(2.0, abs=0.05)
+    assert results["offset_b_mv"] == pytest.approx(-3.0, abs=0.05)
+
+
+def test_words_lie_on_a_line_within_quantisation():
+    records = convert.conversions(waveforms(INPUTS), PERIOD, SUPPLY)
+    results, _, words, _ = convert.figures(records, INPUTS)
+    assert results["word_error_lsb"] < 0.5
+    # scale is one word LSB per LSB of input, so a factor of 2 shows here
+    assert words[8] - words[0] == pytest.approx(0.96 / convert.LSB_V, rel=0.01)
+
+
+def test_residue_peak_is_the_largest_in_full_scales():
+    records = convert.conversions(waveforms(INPUTS), PERIOD, SUPPLY)
+    results, *_ = convert.figures(records, INPUTS)
+    expected = max(np.max(np.abs(convert_ideal(value / 0.5)[0][1:]))
+                   for value in INPUTS if abs(value) <= 0.5)
+    assert results["residue_peak"] == pytest.approx(expected, abs=1e-6)
+    assert 0.5 < results["residue_peak"] <= 1.0
+
+
+def test_residue_peak_picks_the_worst_in_either_order():
+    small = {"residues": np.array([0.0, 0.2, -0.3]), "decisions": np.ones(12)}
+    large = {"residues": np.array([0.0, -0.9, 0.1]), "decisions": np.ones(12)}
+    assert convert.residue_peak([small, large], set()) == pytest.approx(0.9)
+    assert convert.residue_peak([large, small], set()) == pytest.approx(0.9)
+    assert convert.residue_peak([large, small], {0}) == pytest.approx(0.3)
+
+
+def test_over_range_conversion_is_left_out_but_memory_counts():
+    records = convert.conversions(waveforms(INPUTS), PERIOD, SUPPLY)
+    records[1 + 11]["decisions"][4] *= -1
+    results, *_ = convert.figures(records, INPUTS)
+    assert results["word_error_lsb"] > 10
+
+
+def test_flipped_reference_sign_shows_as_word_error():
+    vectors = waveforms(INPUTS)
+    records = convert.conversions(vectors, PERIOD, SUPPLY)
+    for record in records:
+        record["decisions"] = -record["decisions"]
+    results, *_ = convert.figures(records, INPUTS)
+    assert results["ref_step_a"] < 0 and results["ref_step_b"] < 0
+
+
+def test_swapped_tracking_edge_is_not_a_pass():
+    vectors = waveforms(INPUTS, swap_track_edge=True)
+    try:
+        records = convert.conversions(vectors, PERIOD, SUPPLY)
+        results, *_ = convert.figures(records, INPUTS)
+    except convert.MeasurementError:
+        return
+    assert results["word_error_lsb"] > 10
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(convert.MeasurementError, match="no such file"):
+        convert.read_wrdata(str(tmp_path / "convert.dat"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(convert.MeasurementError, match="columns"):
+        convert.read_wrdata(os.path.join(ROOT, "tests", "cases", "convert_garbled.dat"))
+
+
+def test_too_few_conversions_fail():
+    records = convert.conversions(waveforms(INPUTS[:3]), PERIOD, SUPPLY)
+    with pytest.raises(convert.MeasurementError, match="conversions"):
+        convert.figures(records, INPUTS)
+
+
+def test_script_prints_figures_and_fails_cleanly(tmp_path):
+    write_wrdata(str(tmp_path / "convert.dat"), waveforms(INPUTS))
+    (tmp_path / "edges.txt").write_text(
+        "phase p2 rise 0.5e-6\nphase p2 fall 1.9e-6\nphase p2 rise 2.4e-6\nedge rst_p2 rise 1.91e-6\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(SUPPLY))
+    command = [sys.executable, os.path.join(ROOT, "meas", "convert.py"), ",".join(map(str, INPUTS))]
+    result = subprocess.run(command, env=environment, capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert "word_error_lsb = " in result.stdout
+    assert "ctrl_margin_ns = 10" in result.stdout
+    (tmp_path / "convert.dat").write_text("1 2 3\n")
+    result = subprocess.run(command, env=environment, capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert "columns" in result.stderr
+
+
+def test_input_schedule_out_of_step_fails():
+    records = convert.conversions(waveforms(INPUTS), PERIOD, SUPPLY)
+    shifted = [INPUTS[0]] + INPUTS[:-1]
+    with pytest.raises(convert.MeasurementError, match="out of step"):
+        convert.figures(records, shifted)
