@@ -32,7 +32,7 @@ adc_convert: whole converter on DC inputs with the logic in d_cosim
 .param v10 = 0.5
 .param v11 = 0.6
 .param v12 = -0.5
-Vinp vinp_src 0 pwl(0 {vdd/2 + v0/2}
+Vinp vinp_src 0 pwl(0 0 {tramp} {vdd/2 + v0/2}
 + {tmove + 1*tconv} {vdd/2 + v0/2}  {tmove + 1*tconv + 1u} {vdd/2 + v1/2}
 + {tmove + 2*tconv} {vdd/2 + v1/2}  {tmove + 2*tconv + 1u} {vdd/2 + v2/2}
 + {tmove + 3*tconv} {vdd/2 + v2/2}  {tmove + 3*tconv + 1u} {vdd/2 + v3/2}
@@ -45,7 +45,7 @@ Vinp vinp_src 0 pwl(0 {vdd/2 + v0/2}
 + {tmove + 10*tconv} {vdd/2 + v9/2}  {tmove + 10*tconv + 1u} {vdd/2 + v10/2}
 + {tmove + 11*tconv} {vdd/2 + v10/2} {tmove + 11*tconv + 1u} {vdd/2 + v11/2}
 + {tmove + 12*tconv} {vdd/2 + v11/2} {tmove + 12*tconv + 1u} {vdd/2 + v12/2})
-Vinn vinn_src 0 pwl(0 {vdd/2 - v0/2}
+Vinn vinn_src 0 pwl(0 0 {tramp} {vdd/2 - v0/2}
 + {tmove + 1*tconv} {vdd/2 - v0/2}  {tmove + 1*tconv + 1u} {vdd/2 - v1/2}
 + {tmove + 2*tconv} {vdd/2 - v1/2}  {tmove + 2*tconv + 1u} {vdd/2 - v2/2}
 + {tmove + 3*tconv} {vdd/2 - v2/2}  {tmove + 3*tconv + 1u} {vdd/2 - v3/2}
@@ -70,7 +70,7 @@ save xdut.outp xdut.outn q vinp vinn xdut.en_atrk xdut.p1 xdut.p2
 + xdut.m_aref_p2 xdut.m_bsmp_p2 xdut.m_bfb_p2 xdut.m_bsum_p2 xdut.m_bref_p2
 + xdut.m_rst_p1 xdut.m_atrk_p1 xdut.m_atop_p1 xdut.m_asmp_p1 xdut.m_afb_p1 xdut.m_asum_p1
 + xdut.m_aref_p1 xdut.m_bfb_p1 xdut.m_bsum_p1 xdut.m_bref_p1 xdut.m_alat_p1 xdut.m_blat_p1
-tran 10n $&tstop 0 20n
+tran 10n $&tstop 0 100n
 
 * phase edges over one whole conversion
 shell rm -f edges.txt

@@ -23,7 +23,7 @@ Bclk clk_src 0 v = v(clk_full)*v(vdd)/vdd
 .control
 set num_threads=1
 save vdd vcm xdut.outp xdut.outn
-tran 10n $&tstop 0 20n
+tran 10n $&tstop 0 100n
 linearize vdd vcm xdut.outp xdut.outn
 let common = (v(xdut.outp) + v(xdut.outn))/2
 wrdata startup.dat v(vdd) common v(vcm)

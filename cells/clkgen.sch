@@ -175,9 +175,12 @@ C {lab_pin.sym} 100 960 0 0 {name=l125 sig_type=std_logic lab=VSS}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 250 900 0 0 {name=x20 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 210 900 0 0 {name=l126 sig_type=std_logic lab=rc5}
 C {lab_pin.sym} 290 900 0 1 {name=l127 sig_type=std_logic lab=rc5b}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 350 900 0 0 {name=x21 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 310 900 0 0 {name=l128 sig_type=std_logic lab=rc5b}
-C {lab_pin.sym} 390 900 0 1 {name=l129 sig_type=std_logic lab=COMPCLK}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 370 900 0 0 {name=x21 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 310 880 0 0 {name=l128 sig_type=std_logic lab=rc5b}
+C {lab_pin.sym} 310 920 0 0 {name=l128b sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 430 900 0 1 {name=l129 sig_type=std_logic lab=COMPCLK}
+T {NOR with P1B ends the evaluation with phi1, so the switching
+at the phase edge cannot reach a comparator that is still evaluating} 250 940 0 0 0.18 0.18 {}
 T {rhigh 4 x 13.5u, 200 fF: 27 ns, 45 ns at cold} 0 980 0 0 0.2 0.2 {layer=8}
 T {switch drivers} 1500 -120 0 0 0.3 0.3 {}
 T {a22oi gives the active-low enable, inv_2 and buf_2 drive up to 8 gate pairs} 1500 -90 0 0 0.2 0.2 {}

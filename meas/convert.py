@@ -78,6 +78,29 @@ def sample(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
+def rising_edges(time, signal, threshold):
+    """Times at which signal rises through threshold, interpolated."""
+    return falling_edges(time, -signal, -threshold)
+
+
+def tracking_ends(time, track, threshold, period):
+    """Ends of input tracking: falls of the enable that stays low for two cycles.
+
+    The tracking enable also opens in every non-overlap gap while it tracks,
+    and toggles each phase while the logic is held in reset, so only a fall
+    followed by a long low time ends a tracking period.
+    """
+    falls = falling_edges(time, track, threshold)
+    rises = rising_edges(time, track, threshold)
+    ends = []
+    for fall in falls:
+        later = rises[rises > fall]
+        low_until = later[0] if later.size else time[-1]
+        if low_until - fall > 2 * period:
+            ends.append(fall)
+    return np.array(ends)
+
+
 def conversions(vectors, period, supply, residue_lead=20e-9, decision_lag=200e-9):
     """Input, residues x0..x11 and decisions y1..y12 of every whole conversion.
 
@@ -87,7 +110,7 @@ def conversions(vectors, period, supply, residue_lead=20e-9, decision_lag=200e-9
     decisions early in the phi2 that follows their phi1.
     """
     time = vectors["time"]
-    starts = falling_edges(time, vectors["track"], supply / 2)
+    starts = tracking_ends(time, vectors["track"], supply / 2, period)
     records = []
     for start in starts:
         if start + DECISIONS * period + decision_lag > time[-1]:

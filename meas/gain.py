@@ -30,16 +30,15 @@ def stage_figures(records):
 
 
 def main(argv):
-    settle = 1
     if len(argv) > 1:
         raise SystemExit("usage: gain.py")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         supply = float(os.environ["SIGNOFF_VDD"])
         vectors = convert.read_wrdata(os.path.join(folder, "convert.dat"))
-        records = convert.conversions(vectors, 1 / 260e3, supply)[settle:]
-        if len(records) < 2:
-            raise convert.MeasurementError(f"{len(records)} conversions after settling, at least 2 needed")
+        records = convert.conversions(vectors, 1 / 260e3, supply)
+        if len(records) != 1:
+            raise convert.MeasurementError(f"{len(records)} whole conversions, expected one")
         results = stage_figures(records)
     except (convert.MeasurementError, KeyError, ValueError) as error:
         raise SystemExit(f"gain.py: {error}") from None

@@ -50,8 +50,10 @@ def waveforms(inputs_v, settle=1, swap_track_edge=False, stages=STAGES):
     for index, value in enumerate(values):
         start = start0 + index * 13 * PERIOD
         residues, decisions = convert_ideal(value / convert.FULL_SCALE_V, stages)
-        tracking = (time > start - 0.5 * PERIOD - 13 * PERIOD + 13 * PERIOD) & (time <= start)
-        track[tracking] = SUPPLY
+        # tracking from phi2 of cycle 12, open in the gap before phi1 of cycle 0
+        tracking = (time > start - PERIOD) & (time <= start)
+        gap = (time > start - PERIOD / 2 - 10e-9) & (time <= start - PERIOD / 2 + 10e-9)
+        track[tracking & ~gap] = SUPPLY
         source[(time > start - 13 * PERIOD + PERIOD) & (time <= start + PERIOD)] = value
         for cycle in range(12):
             begin = start + cycle * PERIOD
@@ -59,6 +61,9 @@ def waveforms(inputs_v, settle=1, swap_track_edge=False, stages=STAGES):
         for cycle in range(1, 13):
             begin = start + (cycle - 1) * PERIOD + PERIOD / 2 + 50e-9
             decision[(time > begin) & (time <= begin + PERIOD)] = SUPPLY if decisions[cycle - 1] > 0 else 0.0
+    # held in reset before the first conversion: the enable follows each phase
+    idle = time < start0 - 13 * PERIOD - PERIOD
+    track[idle & ((time % (PERIOD / 2)) > 10e-9)] = SUPPLY
     if swap_track_edge:
         track = SUPPLY - track
     return {"time": time, "residue": residue, "decision": decision, "input": source, "track": track}

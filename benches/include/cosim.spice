@@ -1,11 +1,11 @@
 * ============================================================================
 * cosim.spice   control logic in Icarus through d_cosim
 * ============================================================================
-.model ctrl_vvp  d_cosim simulation="ivlng" delay=10p
+.model ctrl_vvp  d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/logic/legato_ctrl.vvp"]
 * One threshold, because a clock that passes through X on its edge makes
 * two rising edges in Icarus.
-.model to_logic  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_logic  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 
 Ain   [ph1 ph2 rst_n q] [ph1_d ph2_d rst_n_d q_d] to_logic
