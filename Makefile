@@ -43,7 +43,7 @@ CONVERT_RUN := build/signoff/legato.sim.adc_convert/spec/adc_convert/typ
 
 convert: cells logic
 	signoff sim signoff/legato.toml adc_convert --corner typ
-	@grep -h '^conversion' $(CONVERT_RUN)/*.log
+	@grep -h '^conversion' $(CONVERT_RUN)/command.log
 
 # ----------------------------------------------------------------------------
 # Supply power on transistors, outside CI

@@ -1,10 +1,10 @@
 adc_convert: whole converter on DC inputs with the logic in d_cosim
 * ============================================================================
-* adc_convert.sp   nine DC inputs, full scale and the over-range pair
+* adc_convert.sp   six DC conversions after one to settle
 * ============================================================================
-* Conversion 0 settles.  Conversions 1 to 12 take the inputs that the post
-* script lists, in the same order.  Tracking ends tsample0 after time zero
-* and then every 13 clock periods.
+* One part of the input list: conversion 0 settles and conversions 1 to 6
+* take v1 to v6.  Tracking ends tsample0 after time zero and then every 13
+* clock periods.  meas/convert_bench.py runs the parts side by side.
 
 .param tclk     = {1/260k}
 .param tconv    = {13*tclk}
@@ -13,51 +13,27 @@ adc_convert: whole converter on DC inputs with the logic in d_cosim
 .param trel     = 2u
 .param tsample0 = {tdclk + 3.5*tclk}
 .param tmove    = {tsample0 - 30u}
-.param tstop    = {tsample0 + 12*tconv + 12.3*tclk}
+.param tstop    = {tsample0 + 6*tconv + 12.3*tclk}
 .csparam tstop   = {tstop}
 .csparam twindow = {tsample0 + tconv - tclk/4}
 .csparam half    = {vdd/2}
 
-* differential input, each value held from 30 us before its sampling
-.param v0 = -0.48
-.param v1 = -0.48
-.param v2 = -0.36
-.param v3 = -0.24
-.param v4 = -0.12
-.param v5 = 0
-.param v6 = 0.12
-.param v7 = 0.24
-.param v8 = 0.36
-.param v9 = 0.48
-.param v10 = 0.5
-.param v11 = 0.6
-.param v12 = -0.5
+* differential input, each value held from 30 us before its sampling;
+* the command bench gives v0 (settling) to v6
 Vinp vinp_src 0 pwl(0 0 {tramp} {vdd/2 + v0/2}
-+ {tmove + 1*tconv} {vdd/2 + v0/2}  {tmove + 1*tconv + 1u} {vdd/2 + v1/2}
-+ {tmove + 2*tconv} {vdd/2 + v1/2}  {tmove + 2*tconv + 1u} {vdd/2 + v2/2}
-+ {tmove + 3*tconv} {vdd/2 + v2/2}  {tmove + 3*tconv + 1u} {vdd/2 + v3/2}
-+ {tmove + 4*tconv} {vdd/2 + v3/2}  {tmove + 4*tconv + 1u} {vdd/2 + v4/2}
-+ {tmove + 5*tconv} {vdd/2 + v4/2}  {tmove + 5*tconv + 1u} {vdd/2 + v5/2}
-+ {tmove + 6*tconv} {vdd/2 + v5/2}  {tmove + 6*tconv + 1u} {vdd/2 + v6/2}
-+ {tmove + 7*tconv} {vdd/2 + v6/2}  {tmove + 7*tconv + 1u} {vdd/2 + v7/2}
-+ {tmove + 8*tconv} {vdd/2 + v7/2}  {tmove + 8*tconv + 1u} {vdd/2 + v8/2}
-+ {tmove + 9*tconv} {vdd/2 + v8/2}  {tmove + 9*tconv + 1u} {vdd/2 + v9/2}
-+ {tmove + 10*tconv} {vdd/2 + v9/2}  {tmove + 10*tconv + 1u} {vdd/2 + v10/2}
-+ {tmove + 11*tconv} {vdd/2 + v10/2} {tmove + 11*tconv + 1u} {vdd/2 + v11/2}
-+ {tmove + 12*tconv} {vdd/2 + v11/2} {tmove + 12*tconv + 1u} {vdd/2 + v12/2})
++ {tmove + 1*tconv} {vdd/2 + v0/2} {tmove + 1*tconv + 1u} {vdd/2 + v1/2}
++ {tmove + 2*tconv} {vdd/2 + v1/2} {tmove + 2*tconv + 1u} {vdd/2 + v2/2}
++ {tmove + 3*tconv} {vdd/2 + v2/2} {tmove + 3*tconv + 1u} {vdd/2 + v3/2}
++ {tmove + 4*tconv} {vdd/2 + v3/2} {tmove + 4*tconv + 1u} {vdd/2 + v4/2}
++ {tmove + 5*tconv} {vdd/2 + v4/2} {tmove + 5*tconv + 1u} {vdd/2 + v5/2}
++ {tmove + 6*tconv} {vdd/2 + v5/2} {tmove + 6*tconv + 1u} {vdd/2 + v6/2})
 Vinn vinn_src 0 pwl(0 0 {tramp} {vdd/2 - v0/2}
-+ {tmove + 1*tconv} {vdd/2 - v0/2}  {tmove + 1*tconv + 1u} {vdd/2 - v1/2}
-+ {tmove + 2*tconv} {vdd/2 - v1/2}  {tmove + 2*tconv + 1u} {vdd/2 - v2/2}
-+ {tmove + 3*tconv} {vdd/2 - v2/2}  {tmove + 3*tconv + 1u} {vdd/2 - v3/2}
-+ {tmove + 4*tconv} {vdd/2 - v3/2}  {tmove + 4*tconv + 1u} {vdd/2 - v4/2}
-+ {tmove + 5*tconv} {vdd/2 - v4/2}  {tmove + 5*tconv + 1u} {vdd/2 - v5/2}
-+ {tmove + 6*tconv} {vdd/2 - v5/2}  {tmove + 6*tconv + 1u} {vdd/2 - v6/2}
-+ {tmove + 7*tconv} {vdd/2 - v6/2}  {tmove + 7*tconv + 1u} {vdd/2 - v7/2}
-+ {tmove + 8*tconv} {vdd/2 - v7/2}  {tmove + 8*tconv + 1u} {vdd/2 - v8/2}
-+ {tmove + 9*tconv} {vdd/2 - v8/2}  {tmove + 9*tconv + 1u} {vdd/2 - v9/2}
-+ {tmove + 10*tconv} {vdd/2 - v9/2}  {tmove + 10*tconv + 1u} {vdd/2 - v10/2}
-+ {tmove + 11*tconv} {vdd/2 - v10/2} {tmove + 11*tconv + 1u} {vdd/2 - v11/2}
-+ {tmove + 12*tconv} {vdd/2 - v11/2} {tmove + 12*tconv + 1u} {vdd/2 - v12/2})
++ {tmove + 1*tconv} {vdd/2 - v0/2} {tmove + 1*tconv + 1u} {vdd/2 - v1/2}
++ {tmove + 2*tconv} {vdd/2 - v1/2} {tmove + 2*tconv + 1u} {vdd/2 - v2/2}
++ {tmove + 3*tconv} {vdd/2 - v2/2} {tmove + 3*tconv + 1u} {vdd/2 - v3/2}
++ {tmove + 4*tconv} {vdd/2 - v3/2} {tmove + 4*tconv + 1u} {vdd/2 - v4/2}
++ {tmove + 5*tconv} {vdd/2 - v4/2} {tmove + 5*tconv + 1u} {vdd/2 - v5/2}
++ {tmove + 6*tconv} {vdd/2 - v5/2} {tmove + 6*tconv + 1u} {vdd/2 - v6/2})
 
 Vclk clk_src 0 pulse(0 {vdd} {tdclk} 1n 1n {tclk/2 - 1n} {tclk})
 .include $ROOT/benches/include/converter.spice

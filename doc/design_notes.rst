@@ -94,7 +94,9 @@ caused it and how it was fixed. Entries that are not fixed say so.
    conversion, because both also run over mismatch. The supply-power bench,
    with the synthesised logic on transistors as well, is a make target
    (make power) and not a CI bench, because one run takes more than an
-   hour.
+   hour. adc_convert runs its thirteen conversions as two parts side by
+   side (a settling conversion and six inputs each), so a corner takes
+   about half the time of one long run.
 
 4.5 Output common mode after power-up
    The switched-capacitor CMFB moves the sense capacitors' charge by about

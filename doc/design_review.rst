@@ -123,6 +123,8 @@ listed in the following table.
      - serious
      - The input-referred stage offset (OTA offset and charge injection) is
        budgeted at 3 mV, which keeps x1 inside full scale at +0.5 V.
+       mdac_gain also prints the transfer offset (x0 against the sampled
+       input), which adds to the first residue in the same way.
      - The project row stage_offset (every one of 30 fixed-seed samples),
        and adc_convert converts +0.5 V and -0.5 V inside residue_peak and
        the word error.

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # ============================================================================
 # convert.py    words, residues and stage fits of adc_convert
 # ============================================================================
@@ -9,14 +8,10 @@ The deck writes convert.dat with ngspice's wrdata: pairs of columns
 the differential input and the input-tracking enable, on a uniform grid.
 """
 import os
-import sys
 
 import numpy as np
 
-if __package__ in (None, ""):
-    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-
-from meas import MeasurementError, margin  # noqa: E402
+from meas import MeasurementError
 
 FULL_SCALE_V = 0.5
 LSB_V = 2 * FULL_SCALE_V / 1024
@@ -229,33 +224,3 @@ def figures(records, nominal_inputs_v, settle=1):
         "offset_a_mv": fits["A"]["offset"] * FULL_SCALE_V * 1e3,
         "offset_b_mv": fits["B"]["offset"] * FULL_SCALE_V * 1e3,
     }, records, words, errors
-
-
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: convert.py INPUTS_V (comma-separated DC inputs after settling)")
-    try:
-        nominal = [float(value) for value in argv[1].split(",")]
-    except ValueError:
-        raise SystemExit(f"convert.py: cannot read the inputs '{argv[1]}'") from None
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        supply = float(os.environ["SIGNOFF_VDD"])
-        period = 1 / float(os.environ.get("LEGATO_FCLK", "260e3"))
-        vectors = read_wrdata(os.path.join(folder, "convert.dat"))
-        results, records, words, errors = figures(conversions(vectors, period, supply), nominal)
-        worst, signal = margin.smallest_margin(*margin.read_edges(os.path.join(folder, "edges.txt")))
-    except (MeasurementError, KeyError, ValueError) as error:
-        raise SystemExit(f"convert.py: {error}") from None
-    for index, record in enumerate(records):
-        bits = "".join("1" if decision > 0 else "0" for decision in record["decisions"])
-        print(f"conversion {index}  input_v {record['input'] * FULL_SCALE_V:+.5f}  D {bits}"
-              f"  word_lsb {words[index]:+9.2f}  error_lsb {errors[index]:+6.2f}")
-    print(f"note: the smallest control margin is on {signal}")
-    results["ctrl_margin_ns"] = worst * 1e9
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main(sys.argv)

@@ -102,9 +102,17 @@ def run(text, folder, name):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"noise_{name}.log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b", log, re.M | re.I):
-        raise NoiseError(f"ngspice failed on the {name} configuration, see noise_{name}.log")
+    check_log(log, name, result.returncode)
     return log
+
+
+def check_log(log, name, returncode=0):
+    """Refuse a run that failed or whose operating point is not its own."""
+    if returncode != 0 or re.search(r"^\s*(Error|Fatal)\b", log, re.M | re.I):
+        raise NoiseError(f"ngspice failed on the {name} configuration, see noise_{name}.log")
+    if "Transient op started" in log:
+        raise NoiseError(f"the {name} configuration has no operating point of its own (ngspice fell back "
+                         f"to a transient one), see noise_{name}.log")
 
 
 def total(log, name):

@@ -11,7 +11,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from meas import convert  # noqa: E402
+from meas import convert, convert_bench  # noqa: E402
 
 PERIOD = 1 / 260e3
 SUPPLY = 1.2
@@ -160,20 +160,33 @@ def test_too_few_conversions_fail():
         convert.figures(records, INPUTS)
 
 
-def test_script_prints_figures_and_fails_cleanly(tmp_path):
-    write_wrdata(str(tmp_path / "convert.dat"), waveforms(INPUTS))
-    (tmp_path / "edges.txt").write_text(
-        "phase p2 rise 0.5e-6\nphase p2 fall 1.9e-6\nphase p2 rise 2.4e-6\nedge rst_p2 rise 1.91e-6\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(SUPPLY))
-    command = [sys.executable, os.path.join(ROOT, "meas", "convert.py"), ",".join(map(str, INPUTS))]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 0, result.stderr
-    assert "word_error_lsb = " in result.stdout
-    assert "ctrl_margin_ns = 10" in result.stdout
-    (tmp_path / "convert.dat").write_text("1 2 3\n")
-    result = subprocess.run(command, env=environment, capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode != 0
-    assert "columns" in result.stderr
+def test_parts_combine_in_input_order():
+    parts = ((INPUTS[0],) + tuple(INPUTS[:6]), (INPUTS[6],) + tuple(INPUTS[6:]))
+    found = [convert.conversions(waveforms(list(part[1:])), PERIOD, SUPPLY) for part in parts]
+    records, nominal = convert_bench.combine(found, parts)
+    assert nominal == INPUTS
+    results, *_ = convert.figures(records, nominal, settle=0)
+    assert results["word_error_lsb"] < 0.5
+    assert results["gain_a"] == pytest.approx(1.84, abs=1e-3)
+
+
+def test_a_short_part_fails():
+    parts = ((0.1, 0.1, 0.2), (0.3, 0.3, 0.4))
+    found = [convert.conversions(waveforms([0.1, 0.2]), PERIOD, SUPPLY),
+             convert.conversions(waveforms([0.3]), PERIOD, SUPPLY)]
+    with pytest.raises(convert.MeasurementError, match="expected 3"):
+        convert_bench.combine(found, parts)
+
+
+def test_includes_are_written_in_place(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "inner.spice").write_text("R1 a b 1k\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $ROOT/benches/inner.spice\n.end\n")
+    text = convert_bench.inline(str(deck), str(tmp_path))
+    assert "R1 a b 1k" in text and f"{tmp_path}/x.vvp" in text and "$ROOT" not in text
+    with pytest.raises(convert.MeasurementError):
+        convert_bench.inline(str(tmp_path / "absent.sp"), str(tmp_path))
 
 
 def test_input_schedule_out_of_step_fails():

@@ -69,3 +69,18 @@ def test_deck_closes_only_the_listed_switches():
     assert "Vp1 p1 0 {vdd}" in text and "Vp2 p2 0 {0}" in text
     assert ("Bstored_p stored_p 0 v = (17*(v(xmdac.bsap)-v(xmdac.tap))"
             " + 20*(v(xmdac.bfap)-v(xmdac.tap)))/37") in text
+
+
+def test_operating_point_from_the_transient_fallback_fails():
+    log = ("Warning: source stepping failed\nNote: Transient op started\n"
+           "Note: Transient op finished successfully\nonoise_total = 4.7e-04\n")
+    with pytest.raises(noise.NoiseError, match="no operating point of its own"):
+        noise.check_log(log, "amplify")
+
+
+def test_error_line_or_exit_code_fails():
+    with pytest.raises(noise.NoiseError, match="ngspice failed"):
+        noise.check_log("Error: no such vector\n", "track")
+    with pytest.raises(noise.NoiseError, match="ngspice failed"):
+        noise.check_log("onoise_total = 1e-4\n", "track", returncode=1)
+    noise.check_log("onoise_total = 1e-4\n", "track")

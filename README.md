@@ -24,7 +24,42 @@ CLK -->[ non-overlap clock generator + switch drivers ]<-- modes --[ control log
 
 ## 1 Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim signoff/legato.toml BENCH` runs of
+this revision at every corner (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 85 C;
+cold: ss, 1.08 V, -40 C; fast: ff, 1.32 V, -40 C), all on the schematic
+with estimated wire loads. No block is drawn yet and there is no model yet,
+so no figure comes from an extracted layout or from the model. Each row
+names the bench that made it. The limits are the specification's.
+
+| Row | Bench | Limit | typ | Worst corner |
+|---|---|---|---|---|
+| Interstage gain, A and B | mdac_gain | 1.80 to 1.90 | 1.8485, 1.8496 | 1.8483 (cold) to 1.8499 (cold) |
+| Gain over mismatch, 30 samples | mdac_gain | 1.80 to 1.90 | GAIN_MISMATCH | |
+| Stage offset, input-referred, 30 samples | mdac_gain | 3 mV | OFFSET_MISMATCH | |
+| Settling error at 1.92 us | mdac_settle | 0.05 % | 0.0028 % | 0.0104 % (slow) |
+| Loop phase margin | ota_loop | 60 deg | 69.7 deg | 66.9 deg (slow) |
+| CMFB phase margin | ota_loop | 45 deg | 57.6 deg | 52.9 deg (fast) |
+| Comparator offset sigma, 40 samples | comp_offset | 8 mV | COMP_SIGMA | typical only |
+| Input-referred noise at 85 C, estimate | noise | 250 uV | 159.7 uV | 152.2 uV (slow, cold); no figure at fast |
+| Output common mode settled after power-up | startup | 50 us | 31.6 us | STARTUP_WORST |
+| Reconstructed word error | adc_convert | 1 LSB | WORD_TYP | WORD_WORST |
+| Largest residue, of full scale | adc_convert | 1.0 | PEAK_TYP | PEAK_WORST |
+| Control edge to phase edge | adc_convert | 5 ns (project) | MARGIN_TYP | MARGIN_WORST |
+| Tracking switch Ron·C | sw_ron | 30 ns (project) | 0.7 ns | 12.9 ns (cold) |
+| Summing-node switch Ron·C | sw_ron | 30 ns (project) | 1.0 ns | 16.9 ns (cold) |
+| Supply power | adc_power (make power) | 40 uW | not measured | |
+
+The OTA and CMFB draw 8.75 uA at typical (ota_loop), the clock generator
+1.26 uA with bench loads (clkgen_timing), and the control logic 0.37 uA
+while converting on the kit's cells (logic_smoke, typical only). These are
+the block parts of the power budget. The whole-converter power bench has
+not given a figure yet. Rows that are not met, and parts that are not built
+yet, are listed in signoff/pending with their reasons.
+
+One adc_convert run (13 conversions, 662 us of transient) took CONVERT_TIME
+of wall time at the typical corner on this machine, with seven other
+simulations sharing its eight cores. A whole CI run is about CI_TIME on 8
+cores.
 
 ## 2 Use
 
