@@ -106,6 +106,21 @@ caused it and how it was fixed. Entries that are not fixed say so.
    VCMFB to VCMREF) whenever the OTA is reset, which includes the whole
    time that the logic is held in reset.
 
+4.6 Stage offset over mismatch (open)
+   The project row for the input-referred stage offset holds every one of
+   30 fixed-seed samples to 3 mV. Sample 13 gives 3.25 mV, while the samples
+   run before it stay under 2.5 mV. The OTA's own offset sigma is 1.2 mV
+   from its input pair and load units. A larger input pair, or a first-stage
+   load with more area, is the next attempt.
+
+4.7 Noise estimate at the fast corner (open)
+   At the fast corner (ff, 1.32 V) heated to 85 C, ngspice finds no
+   operating point of its own for the static amplify configuration of the
+   noise bench and falls back to a transient one, which gave 474 uV stored
+   on the sampling array against 96 to 104 uV at the other corners. The
+   noise script now refuses such a run, so the row has no figure at that
+   corner until the configuration's floating nodes get a defined bias.
+
 5 Benches
 ---------
 
