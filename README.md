@@ -34,7 +34,7 @@ names the bench that made it. The limits are the specification's.
 | Row | Bench | Limit | typ | Worst corner |
 |---|---|---|---|---|
 | Interstage gain, A and B | mdac_gain | 1.80 to 1.90 | 1.8485, 1.8496 | 1.8483 (cold) to 1.8499 (cold) |
-| Gain over mismatch, 30 samples | mdac_gain | 1.80 to 1.90 | 1.8473 to 1.8512; no fit in samples 27 and 30 | typical only |
+| Gain over mismatch, 30 samples | mdac_gain | 1.80 to 1.90 | 1.8476 to 1.8512; no fit in samples 27 and 30 | typical only |
 | Stage offset, input-referred, 30 samples | mdac_gain | 3 mV (project) | 3.25 mV (sample 13) | typical only |
 | Settling error at 1.92 us | mdac_settle | 0.05 % | 0.0028 % | 0.0104 % (slow) |
 | Loop phase margin | ota_loop | 60 deg | 69.7 deg | 66.9 deg (slow) |
