@@ -15,7 +15,6 @@ from meas import MeasurementError
 
 FULL_SCALE_V = 0.5
 LSB_V = 2 * FULL_SCALE_V / 1024
-CYCLES = 13
 DECISIONS = 12
 COLUMNS = ("residue", "decision", "input", "track")
 INPUT_TOLERANCE_V = 2e-3

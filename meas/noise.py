@@ -12,7 +12,6 @@ sample is referred to the input by the gain in front of it.
 import os
 import re
 import subprocess
-import sys
 
 NOMINAL_GAIN = 1.85
 AMPLIFY_CYCLES = 11

@@ -2,7 +2,6 @@
 # test_convert.py    adc_convert measurement on signals with known answers
 # ============================================================================
 import os
-import subprocess
 import sys
 
 import numpy as np
