@@ -5,7 +5,6 @@
 + rst_p2 atrk_p2 atop_p2 asmp_p2 afb_p2 asum_p2 aref_p2 bsmp_p2 bfb_p2 bsum_p2 bref_p2
 + rst_p1 atrk_p1 atop_p1 asmp_p1 afb_p1 asum_p1 aref_p1 bfb_p1 bsum_p1 bref_p1 alat_p1 blat_p1
 + q ph1 ph2 vdd vss
-.param cwire_ctrl=10f
 
 * logic inputs
 Xbuf_rst_p2  m_rst_p2  rst_p2  vdd vss sg13g2_buf_1
