@@ -12,7 +12,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory;
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all build cells convert power test clean
+.PHONY: all build cells convert test clean
 
 all: build convert
 
@@ -26,9 +26,6 @@ include mk/logic.mk
 cells: $(NETLISTS)
 
 cells/cap_array.sch: scripts/gen_cap_array.py
-	python3 $< > $@
-
-cells/clkgen.sch: scripts/gen_clkgen.py
 	python3 $< > $@
 
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/cells
@@ -47,19 +44,6 @@ CONVERT_RUN := build/signoff/legato.sim.adc_convert/spec/adc_convert/typ
 convert: cells logic
 	signoff sim signoff/legato.toml adc_convert --corner typ
 	@grep -h '^conversion' $(CONVERT_RUN)/command.log
-
-# ----------------------------------------------------------------------------
-# Supply power on transistors, outside CI
-# ----------------------------------------------------------------------------
-# The whole converter with the synthesised logic on transistors runs for
-# more than an hour, so it is a make target of its own and not a CI bench.
-POWER_CONFIG := build/power/legato_power.toml
-
-power: cells synth
-	@mkdir -p build/power
-	sed -e 's/^include = .*/&\nname = "legato_power"/' signoff/legato.toml > $(POWER_CONFIG)
-	printf '\n[[bench]]\nname    = "adc_power"\ndeck    = "benches/adc_power.sp"\nminutes = 150\n' >> $(POWER_CONFIG)
-	signoff sim $(POWER_CONFIG) adc_power --corner typ --samples 0 | tee build/power/adc_power.log
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

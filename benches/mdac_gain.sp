@@ -1,35 +1,106 @@
 mdac_gain: interstage gain, reference step and offset of both arrays
 * ============================================================================
-* mdac_gain.sp   stage fit from the residues of one conversion
+* mdac_gain.sp   MDAC stage fit from two conversions
 * ============================================================================
-* The eleven residues of the first conversion after reset give five pairs
-* for array A and six for array B, fitted by least squares in the post
-* script.  The input spreads the residues over both signs of both arrays.
 
-.param tclk     = {1/260k}
-.param tconv    = {13*tclk}
-.param tdclk    = 1u
-.param tramp    = 0.5u
-.param trel     = 2u
-.param tsample0 = {tdclk + 3.5*tclk}
-.param tstop    = {tsample0 + 12.3*tclk}
-.csparam tstop  = {tstop}
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+* Two conversions of six amplify cycles each, with inputs of opposite sign,
+* so that y1 and y2 differ between them and each array amplifies after
+* decisions of both signs. The run ends just after x6 of the second one.
+* The CMFB alone is clocked for nwarm cycles after power-up, which leaves the
+* output common mode within 17 mV of VCM at the first read.
+.param tclk    = {1/260k}
+.param tramp   = 0.5u
+.param tdclk   = 1u
+.param nwarm   = 10
+.param ncycles = 6
+.param tstart  = {tdclk + nwarm*tclk}
+.param tswap   = {tstart + 4.5*tclk}
+.param tstop   = {tstart + (2*ncycles + 3)*tclk + 100n}
+.csparam tstop = {tstop}
+.csparam tmark = {tstart + tclk/2}
 
-.param vin = 0.37
-Vinp vinp_src 0 pwl(0 0 {tramp} {vdd/2 + vin/2})
-Vinn vinn_src 0 pwl(0 0 {tramp} {vdd/2 - vin/2})
+.param vin1 = 0.37
+.param vin2 = -0.29
 
-Vclk clk_src 0 pulse(0 {vdd} {tdclk} 1n 1n {tclk/2 - 1n} {tclk})
-.include $ROOT/benches/include/converter.spice
-.include $ROOT/benches/include/cosim.spice
+* chgtol = 1e-13 takes 0.65 times the iterations of the default. At the four
+* corners it moved the gains by at most 3e-4 and the offsets by under 5 uV.
+.option chgtol=1e-13
+
+* ----------------------------------------------------------------------------
+* Supply, references and input
+* ----------------------------------------------------------------------------
+.param tedge = 1n
+.param rsrc  = 1k
+.param rref  = 50
+.param cdec  = 1n
+
+* supply ramp, references and VCM that follow it
+* The bench's kit gates have a source of their own, so i(Vdd) is the current
+* of the MDAC and the comparator alone.
+Vdd   vdd       0 pwl(0 0 {tramp} {vdd})
+Vdrv  vdrv      0 pwl(0 0 {tramp} {vdd})
+Bcm   vcm_src   0 v = v(vdd)/2
+Rcm   vcm_src   vcm {rref}
+Ccm   vcm       0 {cdec}
+Brefp vrefp_src 0 v = v(vdd)/2 + vref/2*v(vdd)/vdd
+Rrefp vrefp_src vrefp {rref}
+Crefp vrefp     0 {cdec}
+Brefn vrefn_src 0 v = v(vdd)/2 - vref/2*v(vdd)/vdd
+Rrefn vrefn_src vrefn {rref}
+Crefn vrefn     0 {cdec}
+
+* bias sink with 0.1 V of compliance, as a mirror on the sensor chip
+Gibias ibias 0 cur = {ibias}*min(1, max(0, v(ibias)/0.1))
+
+* input through the sensor's output impedance, changed while A holds
+Vdiff vdiff     0 pwl(0 0 {tramp} {vin1} {tswap} {vin1} {tswap + tedge} {vin2})
+Binp  vinp_src  0 v = v(vdd)/2 + v(vdiff)/2
+Binn  vinn_src  0 v = v(vdd)/2 - v(vdiff)/2
+Rinp  vinp_src  vinp {rsrc}
+Rinn  vinn_src  vinn {rsrc}
+
+* ----------------------------------------------------------------------------
+* Phases, drivers and decision latches
+* ----------------------------------------------------------------------------
+.include $ROOT/benches/include/mdac_phases.spice
+
+* ----------------------------------------------------------------------------
+* MDAC core and comparator
+* ----------------------------------------------------------------------------
+.include $ROOT/netlist/legato_mdac.spice
+Xmdac vinp vinn vrefp vrefn vcm outp outn
++ en_rst enb_rst en_atrk enb_atrk en_atop enb_atop en_asmp enb_asmp
++ en_afb enb_afb en_asum enb_asum en_arefp enb_arefp en_arefn enb_arefn
++ en_btop enb_btop en_bsmp enb_bsmp en_bfb enb_bfb en_bsum enb_bsum
++ en_brefp enb_brefp en_brefn enb_brefn p1 p1b p2 p2b ibias vdd 0 legato_mdac
+
+* The comparator's SR latch is small, so a kit buffer drives the latches.
+Xcomp outp outn compclk q qb rdy vdd 0 comp
+Xqbuf decision q vdrv 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save xdut.outp xdut.outn q vinp vinn xdut.en_atrk
+save outp outn vinp vinn vcm decision en_atrk en_arefp en_arefn en_brefp en_brefn
++ xmdac.sump xmdac.sumn i(Vdd)
 tran 10n $&tstop 0 100n
-linearize xdut.outp xdut.outn q vinp vinn xdut.en_atrk
-let residue = v(xdut.outp) - v(xdut.outn)
-let input = v(vinp) - v(vinn)
-wrdata convert.dat residue v(q) input v(xdut.en_atrk)
+
+* supply current of the MDAC and comparator over both conversions
+let idd = 0
+meas tran idd avg i(Vdd) from=$&tmark to=$&tstop
+let idd_ua = -idd*1e6
+echo "idd_ua = $&idd_ua"
+echo "$&idd_ua" > supply.txt
+
+linearize outp outn vinp vinn vcm decision en_atrk en_arefp en_arefn en_brefp en_brefn xmdac.sump xmdac.sumn
+let residue   = v(outp) - v(outn)
+let input     = v(vinp) - v(vinn)
+let reference = v(en_arefp) - v(en_arefn) + v(en_brefp) - v(en_brefn)
+let out_cm    = (v(outp) + v(outn))/2 - v(vcm)
+let sum_cm    = (v(xmdac.sump) + v(xmdac.sumn))/2 - v(vcm)
+let sum_diff  = v(xmdac.sump) - v(xmdac.sumn)
+wrdata gain.dat residue v(decision) input v(en_atrk) reference out_cm sum_cm sum_diff
 .endc
 .end

@@ -18,6 +18,7 @@ LSB_V = 2 * FULL_SCALE_V / 1024
 DECISIONS = 12
 COLUMNS = ("residue", "decision", "input", "track")
 INPUT_TOLERANCE_V = 2e-3
+SLOPE_TOLERANCE = 0.05
 
 
 # ----------------------------------------------------------------------------
@@ -162,14 +163,14 @@ def reconstruct(decisions, fits):
 
 
 def line_errors(inputs, words, fitted):
-    """Errors of words about the straight line fitted on the chosen inputs."""
+    """Errors of words about the straight line fitted on the chosen inputs, and its slope."""
     inputs = np.asarray(inputs, dtype=float)
     words = np.asarray(words, dtype=float)
     fitted = np.asarray(fitted, dtype=bool)
     if fitted.sum() < 3:
         raise MeasurementError("fewer than three inputs for the straight-line fit")
     slope, intercept = np.polyfit(inputs[fitted], words[fitted], 1)
-    return words - (slope * inputs + intercept)
+    return words - (slope * inputs + intercept), float(slope)
 
 
 def residue_peak(records, excluded):
@@ -189,8 +190,10 @@ def figures(records, nominal_inputs_v, settle=1):
 
     nominal_inputs_v lists the DC input of each conversion after the
     settling ones.  Inputs beyond full scale are the over-range case: they
-    are left out of the line fit, the stage fits and the residue peak; the
-    conversion after one still counts, so memory shows as a word error.
+    are left out of the residue peak, and each one with the conversion after
+    it is left out of the line fit and the stage fits; that conversion is
+    still judged, so memory shows as a word error.  An inverted converter,
+    with a negative reference step or a slope off one, gives no figures.
     """
     records = records[settle:]
     if len(records) < len(nominal_inputs_v):
@@ -205,16 +208,24 @@ def figures(records, nominal_inputs_v, settle=1):
                 f"conversion {index + settle} sampled {sampled:+.4f} V where {nominal[index]:+.4f} V "
                 f"was expected: the input schedule and the conversions are out of step")
     over_range = {index for index, value in enumerate(nominal) if abs(value) > FULL_SCALE_V + 1e-9}
-    inside = [record for index, record in enumerate(records) if index not in over_range]
+    pairs = over_range | {index + 1 for index in over_range}
+    inside = [record for index, record in enumerate(records) if index not in pairs]
     fits = stage_fits(inside)
+    for array, fit in fits.items():
+        if fit["step"] <= 0:
+            raise MeasurementError(f"array {array} has a reference step of {fit['step']:+.4f}: "
+                                   f"the reference sign is inverted")
     words = np.array([reconstruct(record["decisions"], fits) for record in records]) / (LSB_V / FULL_SCALE_V)
     inputs = np.array([record["input"] for record in records]) * FULL_SCALE_V
-    fitted = [index not in over_range and abs(nominal[index]) < FULL_SCALE_V - 1e-9
-              for index in range(len(records))]
-    errors = line_errors(inputs, words, fitted)
+    fitted = [index not in pairs for index in range(len(records))]
+    errors, slope = line_errors(inputs, words, fitted)
+    if abs(slope * LSB_V - 1) > SLOPE_TOLERANCE:
+        raise MeasurementError(f"the words follow the input with a slope of {slope * LSB_V:+.3f}, "
+                               f"not within {SLOPE_TOLERANCE:.0%} of one")
     judged = [index for index in range(len(records)) if index not in over_range]
     return {
         "word_error_lsb": float(np.max(np.abs(errors[judged]))),
+        "slope": slope * LSB_V,
         "residue_peak": residue_peak(records, over_range),
         "gain_a": fits["A"]["gain"],
         "gain_b": fits["B"]["gain"],

@@ -1,111 +1,112 @@
 #!/usr/bin/env python3
 # ============================================================================
-# convert_bench.py    adc_convert in two parts run side by side
+# convert_bench.py    adc_convert parts run side by side
 # ============================================================================
-"""The whole-converter bench, run as two ngspice processes at once.
+"""The whole-converter bench, run as ngspice processes side by side.
 
-Each part converts one conversion to settle and then six DC inputs, so the
-two parts together take the nine inputs from -0.48 V to +0.48 V, +0.5 V and
-the over-range pair (+0.6 V, then -0.5 V).  Words are rebuilt from stage
-fits over both parts, and the control margin is taken from the first part.
+Every part starts from its own supply ramp and converts its inputs in turn.
+The typical corner takes five DC inputs from -0.5 V to +0.5 V and the
+over-range pair (+0.6 V, then -0.5 V) in three parts; the other corners take
+-0.5 V, near 0 and +0.5 V in one part and the over-range pair in another.
+Words are rebuilt from stage fits over every part, the control margin comes
+from the first part, and settle_us is the slowest power-up of the parts that
+start inside full scale.
 """
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from meas import MeasurementError, convert, margin  # noqa: E402
+from meas import MeasurementError, convert, margin, spice, startup  # noqa: E402
 
 DECK = os.path.join("benches", "adc_convert.sp")
-PARTS = (
-    (-0.48, -0.48, -0.36, -0.24, -0.12, 0.0, 0.12),
-    (0.24, 0.24, 0.36, 0.48, 0.5, 0.6, -0.5),
-)
-FAILED = re.compile(r"^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted", re.M)
-INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I)
+PARTS = {
+    "typ": ((-0.5, -0.25, 0.002), (0.25, 0.5), (0.6, -0.5)),
+    "other": ((-0.5, 0.002, 0.5), (0.6, -0.5)),
+}
+PERIOD = 1 / 260e3
+CLOCK_DELAY = 0.2e-6
+HOLD_BEFORE_SAMPLE = 30e-6
 
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def inline(path, root):
-    """Text of a deck or netlist with its $ROOT includes written in place."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from None
-    out = []
-    for line in lines:
-        found = INCLUDE.match(line)
-        if found:
-            out.append(inline(os.path.join(root, found.group(1)), root))
-        else:
-            out.append(line.replace("$ROOT", root))
-    return "\n".join(out)
+def input_sources(values):
+    """Vinp and Vinn for one part: value k is held from 30 us before sample k."""
+    lines = []
+    for name, sign in (("Vinp vinp_src", "+"), ("Vinn vinn_src", "-")):
+        points = [f"0 0 {{tramp}} {{vdd/2 {sign} ({values[0]})/2}}"]
+        for index in range(1, len(values)):
+            move = f"tsample0 + {index}*tconv - {HOLD_BEFORE_SAMPLE:g}"
+            points.append(f"{{{move}}} {{vdd/2 {sign} ({values[index - 1]})/2}}"
+                          f" {{{move} + 1u}} {{vdd/2 {sign} ({values[index]})/2}}")
+        lines.append(f"{name} 0 pwl(" + "\n+ ".join(points) + ")")
+    return lines
 
 
-def part_deck(values, header, netlist, root):
-    """The bench deck for one part, with its inputs v0 to v6."""
-    body = inline(os.path.join(root, DECK), root).split("\n", 1)
-    parameters = " ".join(f"v{index}={value}" for index, value in enumerate(values))
-    return "\n".join([body[0], f".include {header}", f".include {netlist}",
-                      f".param {parameters}", body[1], ""])
+def part_deck(values, header, netlist, root, edges=False):
+    """The bench deck for one part, converting values in turn; edges writes the control edges."""
+    return spice.bench_deck(os.path.join(root, DECK), root, header, netlist,
+                            [f".param nconv={len(values)} edges={int(edges)}", *input_sources(values)])
 
 
-def run_parts(folder, header, netlist, root):
-    """Run every part at once and return their folders; any failure is fatal."""
-    jobs = []
-    for index, values in enumerate(PARTS):
-        place = os.path.join(folder, f"part{index}")
-        os.makedirs(place, exist_ok=True)
-        with open(os.path.join(place, "run.sp"), "w") as handle:
-            handle.write(part_deck(values, header, netlist, root))
-        log = open(os.path.join(place, "run.log"), "w")
-        jobs.append((place, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place,
-                                                  stdout=log, stderr=subprocess.STDOUT)))
-    for place, log, process in jobs:
-        process.wait()
-        log.close()
-    for place, _, process in jobs:
-        text = open(os.path.join(place, "run.log")).read()
-        if process.returncode != 0 or FAILED.search(text):
-            line = FAILED.search(text)
-            raise MeasurementError(f"{place}: ngspice failed"
-                                   + (f" ({line.group(0).strip()})" if line else f" (exit {process.returncode})"))
-    return [place for place, _, _ in jobs]
+def run_parts(folder, parts, header, netlist, root):
+    """Run every part at once, the first one writing the control edges; return folders and CPU seconds."""
+    texts = {f"part{index}": part_deck(values, header, netlist, root, edges=index == 0)
+             for index, values in enumerate(parts)}
+    places, cpu = spice.run_decks(texts, folder)
+    return [places[name] for name in texts], [cpu[name] for name in texts]
 
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def combine(parts_records, parts=PARTS):
-    """Records after each part's settling conversion, and their nominal inputs."""
+def combine(parts_records, parts):
+    """Records of every part in order, and their nominal inputs."""
     records, nominal = [], []
     for values, found in zip(parts, parts_records, strict=True):
-        wanted = len(values) - 1
         if len(found) < len(values):
             raise MeasurementError(f"a part gave {len(found)} conversions, expected {len(values)}")
-        records += found[1:1 + wanted]
-        nominal += list(values[1:])
+        records += found[:len(values)]
+        nominal += list(values)
     return records, nominal
 
 
+def over_range(values):
+    """Indices of the inputs beyond full scale."""
+    return [index for index, value in enumerate(values) if abs(value) > convert.FULL_SCALE_V + 1e-9]
+
+
+def power_up(vectors, values, records, period=PERIOD, clock_delay=CLOCK_DELAY):
+    """settle_us of one part, read up to its first over-range conversion.
+
+    The output common mode may leave the 10 mV window while an over-range
+    input drives the OTA into its rails, so the record is cut there.
+    """
+    over = over_range(values)
+    if over == [0]:
+        raise MeasurementError("the part starts with an over-range input, so it gives no power-up figure")
+    if over:
+        end = records[over[0]]["start"]
+        keep = vectors["time"] <= end
+        vectors = {name: vector[keep] for name, vector in vectors.items()}
+    return startup.settling_time(vectors, period, clock_delay) * 1e6
+
+
 def main():
+    corner = spice.command_environment("convert_bench.py", words=("CORNER",))
+    folder, header, netlist, supply = corner["folder"], corner["header"], corner["netlist"], corner["vdd"]
+    parts = PARTS["typ" if corner["corner"] == "typ" else "other"]
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise SystemExit(f"convert_bench.py: {error} is not set; run it as a signoff command bench")
-    period = 1 / 260e3
-    try:
-        places = run_parts(folder, header, netlist, os.getcwd())
-        found = [convert.conversions(convert.read_wrdata(os.path.join(place, "convert.dat")), period, supply)
+        places, cpu = run_parts(folder, parts, header, netlist, os.getcwd())
+        found = [convert.conversions(convert.read_wrdata(os.path.join(place, "convert.dat")), PERIOD, supply)
                  for place in places]
-        records, nominal = combine(found)
+        settle = [power_up(convert.read_wrdata(os.path.join(place, "startup.dat"), startup.COLUMNS),
+                           values, part_records)
+                  for place, values, part_records in zip(places, parts, found)
+                  if 0 not in over_range(values)]
+        records, nominal = combine(found, parts)
         results, records, words, errors = convert.figures(records, nominal, settle=0)
         worst, signal = margin.smallest_margin(*margin.read_edges(os.path.join(places[0], "edges.txt")))
     except MeasurementError as error:
@@ -115,7 +116,10 @@ def main():
         print(f"conversion {index + 1}  input_v {record['input'] * convert.FULL_SCALE_V:+.5f}  D {bits}"
               f"  word_lsb {words[index]:+9.2f}  error_lsb {errors[index]:+6.2f}")
     print(f"note: the smallest control margin is on {signal}")
+    print("note: settle_us of each part: " + ", ".join(f"{value:.3g}" for value in settle))
+    print("note: CPU time of each part: " + ", ".join(f"{value:.0f} s" for value in cpu))
     results["ctrl_margin_ns"] = worst * 1e9
+    results["settle_us"] = max(settle)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

@@ -14,6 +14,9 @@ import bisect
 
 from meas import MeasurementError
 
+# the deck presets each edge to 1 s, which a failed meas leaves in place
+UNMEASURED_S = 0.5
+
 
 def read_edges(path):
     """Phase edges by (phase, direction) and control edges as (signal, time)."""
@@ -34,6 +37,8 @@ def read_edges(path):
                 time = float(fields[3])
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: '{fields[3]}' is not a time") from None
+            if time >= UNMEASURED_S:
+                raise MeasurementError(f"{path}:{number}: a measurement did not run ({fields[1]} {fields[2]})")
             if fields[0] == "phase":
                 phases.setdefault((fields[1], fields[2]), []).append(time)
             else:

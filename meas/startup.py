@@ -1,23 +1,17 @@
-#!/usr/bin/env python3
 # ============================================================================
 # startup.py    output common-mode settling after power-up
 # ============================================================================
-"""settle_us of the startup bench.
+"""settle_us, the output common mode after power-up.
 
 The output common mode is read at the end of every clock phase, where the
 switches are quiet.  The settling time runs from the supply reaching 90 %
 of its final value to the first phase end after which every reading stays
 within 10 mV of VCM.
 """
-import os
-import sys
-
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-
-from meas import MeasurementError  # noqa: E402
-from meas.convert import read_wrdata, sample  # noqa: E402
+from meas import MeasurementError
+from meas.convert import sample
 
 COLUMNS = ("supply", "common", "vcm")
 WINDOW_V = 10e-3
@@ -45,20 +39,3 @@ def settling_time(vectors, period, clock_delay, lead=20e-9):
             f"the common mode is still {error[-1] * 1e3:+.1f} mV off VCM at the end of the record")
     settled = instants[outside[-1] + 1] if outside.size else instants[0]
     return settled - start
-
-
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: startup.py CLOCK_DELAY_S")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        clock_delay = float(argv[1])
-        vectors = read_wrdata(os.path.join(folder, "startup.dat"), COLUMNS)
-        seconds = settling_time(vectors, 1 / 260e3, clock_delay)
-    except (MeasurementError, ValueError) as error:
-        raise SystemExit(f"startup.py: {error}") from None
-    print(f"settle_us = {seconds * 1e6:.4g}")
-
-
-if __name__ == "__main__":
-    main(sys.argv)

@@ -6,36 +6,11 @@
 + rst_p1 atrk_p1 atop_p1 asmp_p1 afb_p1 asum_p1 aref_p1 bfb_p1 bsum_p1 bref_p1 alat_p1 blat_p1
 + q ph1 ph2 vdd vss
 
-* logic inputs
-Xbuf_rst_p2  m_rst_p2  rst_p2  vdd vss sg13g2_buf_1
-Xbuf_atrk_p2 m_atrk_p2 atrk_p2 vdd vss sg13g2_buf_1
-Xbuf_atop_p2 m_atop_p2 atop_p2 vdd vss sg13g2_buf_1
-Xbuf_asmp_p2 m_asmp_p2 asmp_p2 vdd vss sg13g2_buf_1
-Xbuf_afb_p2  m_afb_p2  afb_p2  vdd vss sg13g2_buf_1
-Xbuf_asum_p2 m_asum_p2 asum_p2 vdd vss sg13g2_buf_1
-Xbuf_aref_p2 m_aref_p2 aref_p2 vdd vss sg13g2_buf_1
-Xbuf_bsmp_p2 m_bsmp_p2 bsmp_p2 vdd vss sg13g2_buf_1
-Xbuf_bfb_p2  m_bfb_p2  bfb_p2  vdd vss sg13g2_buf_1
-Xbuf_bsum_p2 m_bsum_p2 bsum_p2 vdd vss sg13g2_buf_1
-Xbuf_bref_p2 m_bref_p2 bref_p2 vdd vss sg13g2_buf_1
-Xbuf_rst_p1  m_rst_p1  rst_p1  vdd vss sg13g2_buf_1
-Xbuf_atrk_p1 m_atrk_p1 atrk_p1 vdd vss sg13g2_buf_1
-Xbuf_atop_p1 m_atop_p1 atop_p1 vdd vss sg13g2_buf_1
-Xbuf_asmp_p1 m_asmp_p1 asmp_p1 vdd vss sg13g2_buf_1
-Xbuf_afb_p1  m_afb_p1  afb_p1  vdd vss sg13g2_buf_1
-Xbuf_asum_p1 m_asum_p1 asum_p1 vdd vss sg13g2_buf_1
-Xbuf_aref_p1 m_aref_p1 aref_p1 vdd vss sg13g2_buf_1
-Xbuf_bfb_p1  m_bfb_p1  bfb_p1  vdd vss sg13g2_buf_1
-Xbuf_bsum_p1 m_bsum_p1 bsum_p1 vdd vss sg13g2_buf_1
-Xbuf_bref_p1 m_bref_p1 bref_p1 vdd vss sg13g2_buf_1
-Xbuf_alat_p1 m_alat_p1 alat_p1 vdd vss sg13g2_buf_1
-Xbuf_blat_p1 m_blat_p1 blat_p1 vdd vss sg13g2_buf_1
-
 * clock generator and switch drivers
-Xclk clk m_rst_p2 m_atrk_p2 m_atop_p2 m_asmp_p2 m_afb_p2 m_asum_p2 m_aref_p2
-+ m_bsmp_p2 m_bfb_p2 m_bsum_p2 m_bref_p2
-+ m_rst_p1 m_atrk_p1 m_atop_p1 m_asmp_p1 m_afb_p1 m_asum_p1 m_aref_p1
-+ m_bfb_p1 m_bsum_p1 m_bref_p1 m_alat_p1 m_blat_p1 decision_buf rdy
+Xclk clk rst_p2 atrk_p2 atop_p2 asmp_p2 afb_p2 asum_p2 aref_p2
++ bsmp_p2 bfb_p2 bsum_p2 bref_p2
++ rst_p1 atrk_p1 atop_p1 asmp_p1 afb_p1 asum_p1 aref_p1
++ bfb_p1 bsum_p1 bref_p1 alat_p1 blat_p1 decision_buf rdy
 + en_rst enb_rst en_atrk enb_atrk en_atop enb_atop en_asmp enb_asmp en_afb enb_afb
 + en_asum enb_asum en_arefp enb_arefp en_arefn enb_arefn en_btop enb_btop
 + en_bsmp enb_bsmp en_bfb enb_bfb en_bsum enb_bsum en_brefp enb_brefp en_brefn enb_brefn

@@ -10,7 +10,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from meas import convert, convert_bench  # noqa: E402
+from meas import convert, convert_bench, spice  # noqa: E402
 
 PERIOD = 1 / 260e3
 SUPPLY = 1.2
@@ -121,13 +121,27 @@ def test_over_range_conversion_is_left_out_but_memory_counts():
     assert results["word_error_lsb"] > 10
 
 
-def test_flipped_reference_sign_shows_as_word_error():
-    vectors = waveforms(INPUTS)
-    records = convert.conversions(vectors, PERIOD, SUPPLY)
+def test_flipped_reference_sign_gives_no_figure():
+    records = convert.conversions(waveforms(INPUTS), PERIOD, SUPPLY)
     for record in records:
         record["decisions"] = -record["decisions"]
+    with pytest.raises(convert.MeasurementError, match="inverted"):
+        convert.figures(records, INPUTS)
+
+
+def test_inverted_converter_gives_no_figure():
+    # P and N crossed at the input: every word follows minus the input
+    vectors = waveforms(INPUTS)
+    vectors["input"] = -vectors["input"]
+    records = convert.conversions(vectors, PERIOD, SUPPLY)
+    with pytest.raises(convert.MeasurementError, match="slope"):
+        convert.figures(records, [-value for value in INPUTS])
+
+
+def test_slope_is_one_for_a_true_converter():
+    records = convert.conversions(waveforms(INPUTS), PERIOD, SUPPLY)
     results, *_ = convert.figures(records, INPUTS)
-    assert results["ref_step_a"] < 0 and results["ref_step_b"] < 0
+    assert results["slope"] == pytest.approx(1.0, abs=2e-3)
 
 
 def test_swapped_tracking_edge_is_not_a_pass():
@@ -160,8 +174,8 @@ def test_too_few_conversions_fail():
 
 
 def test_parts_combine_in_input_order():
-    parts = ((INPUTS[0],) + tuple(INPUTS[:6]), (INPUTS[6],) + tuple(INPUTS[6:]))
-    found = [convert.conversions(waveforms(list(part[1:])), PERIOD, SUPPLY) for part in parts]
+    parts = (tuple(INPUTS[:6]), tuple(INPUTS[6:]))
+    found = [convert.conversions(waveforms(list(part), settle=0), PERIOD, SUPPLY) for part in parts]
     records, nominal = convert_bench.combine(found, parts)
     assert nominal == INPUTS
     results, *_ = convert.figures(records, nominal, settle=0)
@@ -170,10 +184,10 @@ def test_parts_combine_in_input_order():
 
 
 def test_a_short_part_fails():
-    parts = ((0.1, 0.1, 0.2), (0.3, 0.3, 0.4))
-    found = [convert.conversions(waveforms([0.1, 0.2]), PERIOD, SUPPLY),
-             convert.conversions(waveforms([0.3]), PERIOD, SUPPLY)]
-    with pytest.raises(convert.MeasurementError, match="expected 3"):
+    parts = ((0.1, 0.2), (0.3, 0.4))
+    found = [convert.conversions(waveforms([0.1, 0.2], settle=0), PERIOD, SUPPLY),
+             convert.conversions(waveforms([0.3], settle=0), PERIOD, SUPPLY)]
+    with pytest.raises(convert.MeasurementError, match="expected 2"):
         convert_bench.combine(found, parts)
 
 
@@ -182,10 +196,10 @@ def test_includes_are_written_in_place(tmp_path):
     (tmp_path / "benches" / "inner.spice").write_text("R1 a b 1k\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\n")
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include $ROOT/benches/inner.spice\n.end\n")
-    text = convert_bench.inline(str(deck), str(tmp_path))
+    text = spice.inline(str(deck), str(tmp_path))
     assert "R1 a b 1k" in text and f"{tmp_path}/x.vvp" in text and "$ROOT" not in text
     with pytest.raises(convert.MeasurementError):
-        convert_bench.inline(str(tmp_path / "absent.sp"), str(tmp_path))
+        spice.inline(str(tmp_path / "absent.sp"), str(tmp_path))
 
 
 def test_input_schedule_out_of_step_fails():
@@ -193,3 +207,59 @@ def test_input_schedule_out_of_step_fails():
     shifted = [INPUTS[0]] + INPUTS[:-1]
     with pytest.raises(convert.MeasurementError, match="out of step"):
         convert.figures(records, shifted)
+
+
+# ----------------------------------------------------------------------------
+# Parts and power-up
+# ----------------------------------------------------------------------------
+def test_input_sources_hold_each_value_until_its_move():
+    lines = convert_bench.input_sources((-0.5, 0.002, 0.6))
+    positive, negative = lines
+    assert positive.startswith("Vinp vinp_src 0 pwl(0 0 {tramp} {vdd/2 + (-0.5)/2}")
+    assert negative.startswith("Vinn vinn_src 0 pwl(0 0 {tramp} {vdd/2 - (-0.5)/2}")
+    # value k moves in 30 us before sample k, from value k-1
+    assert "{tsample0 + 2*tconv - 3e-05} {vdd/2 + (0.002)/2}" in positive
+    assert "{tsample0 + 2*tconv - 3e-05 + 1u} {vdd/2 + (0.6)/2}" in positive
+    assert positive.count("tconv") == 4
+
+
+def power_up_record(off_from=None, tau=4e-6, length=300e-6, supply=1.2, ramp=4e-6):
+    time = np.arange(0, length, 10e-9)
+    rail = np.clip(time / ramp, 0, 1) * supply
+    error = 0.2 * np.exp(-np.maximum(time - 0.9 * ramp, 0) / tau)
+    if off_from is not None:
+        error = np.where(time > off_from, 0.05, error)
+    return {"time": time, "supply": rail, "common": rail / 2 + error, "vcm": rail / 2}
+
+
+def test_power_up_is_read_up_to_the_over_range_conversion():
+    values = (0.5, 0.6, -0.5)
+    records = [{"start": 20e-6 + index * 50e-6} for index in range(3)]
+    vectors = power_up_record(off_from=75e-6)
+    settle = convert_bench.power_up(vectors, values, records)
+    expected = 4e-6 * np.log(0.2 / 0.01) * 1e6
+    assert expected <= settle <= expected + 2.0
+    # the same record judged to its end never settles
+    with pytest.raises(convert.MeasurementError, match="still"):
+        convert_bench.power_up(vectors, (0.5, 0.4, -0.5), records)
+
+
+def test_power_up_twice_as_slow_shows():
+    records = [{"start": 20e-6 + index * 50e-6} for index in range(3)]
+    fast = convert_bench.power_up(power_up_record(tau=3e-6), (0.1, 0.2, 0.3), records)
+    slow = convert_bench.power_up(power_up_record(tau=6e-6), (0.1, 0.2, 0.3), records)
+    assert slow == pytest.approx(2 * fast, rel=0.2)
+
+
+def test_a_part_that_starts_over_range_gives_no_power_up():
+    records = [{"start": 20e-6 + index * 50e-6} for index in range(2)]
+    with pytest.raises(convert.MeasurementError, match="starts with an over-range"):
+        convert_bench.power_up(power_up_record(), (0.6, -0.5), records)
+
+
+def test_every_corner_judges_the_over_range_pair():
+    for parts in convert_bench.PARTS.values():
+        values = [value for part in parts for value in part]
+        assert values[values.index(0.6) + 1] == -0.5
+        assert -0.5 in values[:values.index(0.6)] and 0.5 in values and 0.002 in values
+        assert any(0 not in convert_bench.over_range(part) for part in parts)

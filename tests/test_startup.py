@@ -3,7 +3,6 @@
 # ============================================================================
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -13,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from meas import startup  # noqa: E402
-from meas.convert import MeasurementError  # noqa: E402
+from meas.convert import MeasurementError, read_wrdata  # noqa: E402
 
 PERIOD = 1 / 260e3
 DELAY = 1e-6
@@ -48,10 +47,8 @@ def test_never_settled_fails():
 
 
 def test_missing_and_garbled_records_fail(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    command = [sys.executable, os.path.join(ROOT, "meas", "startup.py"), str(DELAY)]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True)
-    assert result.returncode != 0 and "no such file" in result.stderr
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_wrdata(str(tmp_path / "startup.dat"), startup.COLUMNS)
     (tmp_path / "startup.dat").write_text("0 1.2 0 0.6 0\n1e-9 1.2 1e-9 nan 1e-9 0.6\n")
-    result = subprocess.run(command, env=environment, capture_output=True, text=True)
-    assert result.returncode != 0
+    with pytest.raises(MeasurementError):
+        read_wrdata(str(tmp_path / "startup.dat"), startup.COLUMNS)

@@ -24,49 +24,72 @@ CLK -->[ non-overlap clock generator + switch drivers ]<-- modes --[ control log
 
 ## 1 Results
 
-The figures below come from `signoff sim signoff/legato.toml BENCH` runs
-made on 2026-12-20 from the sources of this revision, at every corner (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 85 C;
-cold: ss, 1.08 V, -40 C; fast: ff, 1.32 V, -40 C), all on the schematic
-with estimated wire loads. No block is drawn yet and there is no model yet,
-so no figure comes from an extracted layout or from the model. Each row
-names the bench that made it. The limits are the specification's.
+The figures below come from `signoff sim signoff/legato.toml BENCH` runs made
+on 2026-12-21 from the sources of this revision, at every corner (typ: tt,
+1.2 V, 27 C; slow: ss, 1.08 V, 85 C; cold: ss, 1.08 V, -40 C; fast: ff,
+1.32 V, -40 C), all on the schematic with estimated wire loads. No block is
+drawn yet and there is no model yet, so no figure comes from an extracted
+layout or from the model. The rows of mdac_settle, ota_loop, noise and
+sw_ron are from the runs of the previous revision, whose benches and
+circuits are unchanged. The limits are the specification's, except those
+marked as the project's own.
 
 | Row | Bench | Limit | typ | Worst corner |
 |---|---|---|---|---|
-| Interstage gain, A and B | mdac_gain | 1.80 to 1.90 | 1.8485, 1.8496 | 1.8483 (cold) to 1.8499 (cold) |
-| Gain over mismatch, 30 samples | mdac_gain | 1.80 to 1.90 | 1.8476 to 1.8512; no fit in samples 27 and 30 | typical only |
-| Stage offset, input-referred, 30 samples | mdac_gain | 3 mV (project) | 3.25 mV (sample 13) | typical only |
+| Interstage gain, A and B | mdac_gain | 1.80 to 1.90 | 1.8497, 1.8495 | 1.8493 (slow, B) |
+| Gain over mismatch, 30 samples | mdac_gain | 1.80 to 1.90 | 1.8486 to 1.8505 | typical only |
+| Stage offset, input-referred, 30 samples | mdac_gain | 3 mV (project) | 2.16 mV (sample 15) | typical only |
 | Settling error at 1.92 us | mdac_settle | 0.05 % | 0.0028 % | 0.0104 % (slow) |
 | Loop phase margin | ota_loop | 60 deg | 69.7 deg | 66.9 deg (slow) |
 | CMFB phase margin | ota_loop | 45 deg | 57.6 deg | 52.9 deg (fast) |
 | Comparator offset sigma, 40 samples | comp_offset | 8 mV | 2.79 mV | typical only |
 | Input-referred noise at 85 C, estimate | noise | 250 uV | 159.7 uV | 152.2 uV (slow, cold); no figure at fast |
-| Output common mode settled after power-up | startup | 50 us | 31.6 us | 35.4 us (slow, cold) |
-| Reconstructed word error | adc_convert | 1 LSB | 0.34 LSB | 0.39 LSB (slow); no figure at fast |
-| Largest residue, of full scale | adc_convert | 1.0 | 0.974 | 0.974 (cold); no figure at fast |
-| Control edge to phase edge | adc_convert | 5 ns (project) | 15 ns | 15 ns (typ); no figure at fast |
+| Reconstructed word error | adc_convert | 1 LSB | 0.21 LSB | 0.08 LSB (fast) |
+| Largest residue, of full scale | adc_convert | 1.0 | 0.974 | 0.974 (cold) |
+| Output common mode settled after power-up | adc_convert | 50 us | 33.1 us | 40.8 us (slow) |
+| Control edge to phase edge | adc_convert | 5 ns (project) | 15.0 ns | 12.8 ns (fast) |
+| Supply power at 20 kS/s | adc_power | 40 uW (stretch 20) | 12.18 uW | typical only |
 | Tracking switch Ron·C | sw_ron | 30 ns (project) | 0.7 ns | 12.9 ns (cold) |
 | Summing-node switch Ron·C | sw_ron | 30 ns (project) | 1.0 ns | 16.9 ns (cold) |
-| Supply power | adc_power (make power) | 40 uW | not measured | |
 
-The OTA and CMFB draw 8.75 uA at typical (ota_loop), the clock generator
-1.26 uA with bench loads (clkgen_timing), and the control logic 0.37 uA
-while converting on the kit's cells (logic_smoke, typical only). These are
-the block parts of the power budget. The whole-converter power bench has
-not given a figure yet. At the fast corner the second part of adc_convert
-stops with a timestep too small, so the converter's rows have no figure
-there. Rows that are not met, and parts that are not built yet, are listed
-in signoff/pending with their reasons.
+The supply power splits into 10.35 uW from VDD (OTA, CMFB, comparator and
+clock generator), 1.2 uW for the bias current, 0.11 uW of reference and VCM
+charge and 0.53 uW for the control logic on the kit's cells (adc_power at
+typ). The noise estimate still comes from a bench whose OTA was not at its
+working point at 85 C, so it reads low. That row and every other row that is
+not met, and the parts that are not built yet, are listed in signoff/pending
+with their reasons.
 
-adc_convert runs its thirteen conversions as two parts of 362 us of
-transient each, side by side. One part costs about 53 minutes of CPU at
-reltol = 1e-4 (about 8.8 s for each microsecond simulated), and a corner
-took about 65 minutes of wall time on this machine with nine other simulations
-sharing its eight cores. A whole CI run needs about 850 CPU-minutes, so it
-is expected to take 105 to 115 minutes on 8 cores, well over the 30 that
-CI aims at. It was not run whole before landing.
+## 2 Run time
 
-## 2 Use
+The cost of each bench at one corner is given in the following table, as
+CPU time of the runs named above on this machine with other simulations
+sharing its eight cores. adc_convert runs its parts side by side, each part
+from its own supply ramp: three parts at typ (three, two and two
+conversions) and two at the other corners (three conversions, then the
+over-range pair).
+
+| Bench | CPU a run | Runs in CI | CPU-minutes in CI |
+|---|---|---|---|
+| adc_convert | 24 min a part of three conversions, 17 min a part of two | typ 3 parts, others 2 | 180 |
+| mdac_gain | 65 s | 4 corners, 30 samples, 4 fault runs | 41 |
+| adc_power | 942 s (analog 530 s, logic 412 s) | 1 | 16 |
+| comp_offset | 20 s a sample | 40 samples | 14 |
+| ota_loop | 36 s | 4 corners, 4 fault runs | 5 |
+| clkgen_timing | 33 s | 4 | 2 |
+| mdac_settle | 26 s | 4 | 2 |
+| noise | 6 s | 4 | 0.4 |
+| sw_ron | 2 s | 4 | 0.1 |
+| Whole signoff run | | | about 260 |
+
+The whole `.ci/run` took CIWALL of wall time on a clean clone on 8 cores
+(CICPU CPU-minutes). The whole converter costs about 8.7 s of CPU for each
+microsecond simulated at reltol = 1e-4, so a conversion costs about 7
+CPU-minutes. The tolerance levers that the plan counts on stopped the
+simulator at some corner (design note 4.5), and the faster clock generator
+of the project's own gates is not in use yet (design note 3.3).
+
+## 3 Use
 
 Two commands do the work. `make` netlists the xschem cells, builds and
 synthesises the logic, and runs adc_convert at the typical corner, printing
@@ -76,12 +99,13 @@ pending list.
 
 The project needs these tools on the machine: the `signoff` command, ngspice
 with XSPICE and d_cosim, xschem, Yosys with read_slang, Icarus Verilog and the
-IHP SG13G2 kit under `PDK_ROOT`. `signoff` is the project's sign-off. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+IHP SG13G2 kit under `PDK_ROOT`. `signoff` is the project's sign-off and is
+not part of this repository. Its last line is the verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means
 that every failure stands in signoff/pending. `.ci/run` installs the Python
 packages and calls `make test`.
 
-## 3 Tree
+## 4 Tree
 
 The source tree is laid out as the following table shows.
 
