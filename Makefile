@@ -28,9 +28,6 @@ cells: $(NETLISTS)
 cells/cap_array.sch: scripts/gen_cap_array.py
 	python3 $< > $@
 
-cells/clkgen.sch: scripts/gen_clkgen.py
-	python3 $< > $@
-
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/cells
 	@mkdir -p $(HOME)/.xschem
 	cd cells && $(XSCHEM) -o $(CURDIR)/build/cells $*.sch > $(CURDIR)/build/cells/$*.log 2>&1
