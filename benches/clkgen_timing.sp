@@ -2,8 +2,8 @@ clkgen_timing: non-overlap, early edges, edge rates and current of the clock gen
 * ============================================================================
 * clkgen_timing.sp    clock generator phases, drivers and supply current
 * ============================================================================
-* The kit latches find no operating point at the cold corner without a
-* shunt, so every node gets 1 Tohm to ground.
+* Every node gets 1 Tohm to ground, which helps the latches find their
+* operating point at the cold corner.
 .options rshunt=1e12
 
 .param period = 3.8462u

@@ -57,33 +57,48 @@ caused it and how it was fixed. Entries that are not fixed say so.
    230 uA through fighting outputs. The internal nets were renamed.
 
 3.3 Clock generator of the project's own gates (open)
-   The clock generator is 71 kit cells with 316 MOS, and their edges into
-   the switch gates are 30 to 120 ps. In the whole converter each clock
-   edge sets off bursts of steps of about 10 ps. A version of 220
-   transistors of the project's own gates, written by a generator script,
-   met every budget of clkgen_timing at the four corners (gaps 10 to 20 ns,
-   early edges 4 to 7 ns, enable edges 0.3 to 1.4 ns, 0.6 uA) and cut the
-   whole converter's cost from about 8.7 to 5.6 s of CPU a microsecond.
-   In adc_convert at typical, however, the residues no longer followed a
-   linear stage: the stage-fit residuals grew from 0.2 mV to 3.3 mV, with a
-   memory of about 0.7 % of the residue two cycles earlier, and the word
-   error rose from 0.05 to 1.22 LSB. The cause is not found yet, so the
-   kit-cell version stays. On the way, a single long inverter after each
-   delay line gave 2 ns enable edges and 24 ns gaps (fixed by squaring
-   inverters and a shorter gap resistor), and slowing the reference-select
-   gates let REFP and REFN overlap by 0.16 V (fixed by sizing the NOR3
-   inputs apart). The version is kept in the project history as
-   scripts/gen_clkgen.py.
+   The clock generator is 71 kit cells with 316 MOS, whose edges into the
+   switch gates are 30 to 120 ps. In the whole converter each clock edge
+   sets off bursts of steps of about 10 ps. A version of 220 transistors of
+   the project's own gates, written by a generator script, meets every
+   budget of clkgen_timing at the four corners (gaps 10 to 20 ns, early
+   edges 4 to 7 ns, enable edges 0.3 to 1.4 ns, 0.6 uA) and cuts the whole
+   converter's CPU time to about 0.78 times. With it, the output common mode
+   settles about 5 mV further from VCM (7 to 9 mV against 2 to 5 mV), and
+   settle_us at the slow corner is 52.3 us against 40.8 us and the 50 us
+   limit. The CMFB is clocked by its P1 and P2, whose timing differs from
+   the kit cells'. The kit-cell version stays until that is mended. The
+   version of own gates, with the fix of 3.4, is kept in the project
+   history as scripts/gen_clkgen.py. On the way, a single long inverter
+   after each delay line gave 2 ns enable edges and 24 ns gaps (fixed by
+   squaring inverters and a shorter gap resistor), and slowing the
+   reference-select gates let REFP and REFN overlap by 0.16 V (fixed by
+   sizing the NOR3 inputs apart).
 
-3.4 Step cap of the clock generator bench
+3.4 Summing node released last
+   With the first version of 3.3 the residues no longer followed a linear
+   stage. The stage-fit residuals grew from 0.2 mV to 3.3 mV, with a memory
+   of 0.7 % of the residue two cycles earlier, and the word error at typical
+   rose from 0.05 to 1.22 LSB. At the end of a hold the kit cells switch
+   every enable within 0.25 ns, but the transistor drivers opened REF first
+   and SUM last, over about 1.3 ns. Charge that REF and FB injected, and the
+   kick of the comparator's reset on the OTA output, then reached the
+   summing node while SUM was still closed, up to 26 mV, and the other array
+   amplified it. In the version kept in the history SUM opens on the early
+   phase at the end of a hold, about 5 ns before FB, REF and the comparator
+   reset, so the summing node is frozen at virtual ground first. The OTA is
+   then open-loop for those 5 ns as well as the gap, after the decision is
+   taken. The word errors became 0.0004 to 0.57 LSB over the corners.
+
+3.5 Step cap of the clock generator bench
    ngspice caps the step at tstep when no tmax is given, and a first
    rewrite of clkgen_timing took 7.5 CPU-minutes with tstep = 0.1 ns. It
    now runs two periods with tran 1n 7.95u 0 50n, which agreed with a
    0.1 ns run within 0.4 %, and loads the enables with the real switch
    cells. It starts from a real operating point with the clock high, where
-   both latches are open. The kit latches then find no operating point at
-   the cold corner, and a 1 TOhm shunt on every node lets them converge
-   with no change in the figures at the other corners.
+   both latches are open. The kit-cell clock generator then finds no
+   operating point at the cold corner, and a 1 TOhm shunt on every node lets
+   it converge with no change in the figures at the other corners.
 
 4 Whole converter
 -----------------
@@ -118,9 +133,11 @@ caused it and how it was fixed. Entries that are not fixed say so.
    each clock transition. The 23 kit buffers between the logic's bridges and
    the clock generator were removed (the bridges now drive its gates through
    2 kOhm, the output resistance of a small kit cell), which brought it to
-   about 8.7 s with other simulations on the machine. adc_convert now runs
-   its inputs as parts of two or three conversions side by side, each from
-   its own supply ramp, so a corner costs the time of its longest part.
+   about 8.7 s with other simulations on the machine. The clock generator
+   of the project's own gates (3.3) would bring it to about 6.5 s.
+   adc_convert now
+   runs its inputs as parts of two or three conversions side by side, each
+   from its own supply ramp, so a corner costs the time of its longest part.
    The supply-power bench runs the synthesised logic on its own beside the
    analog run, so it fits the CI budget too.
 
@@ -132,7 +149,7 @@ caused it and how it was fixed. Entries that are not fixed say so.
       within 25 uV at the first stage, but part one stopped with a
       timestep too small at 1.25 us, during the supply ramp.
    b. reltol = 1e-3 with a 1 TOhm shunt on every node (rshunt), with the
-      clock generator of 3.3: stops at 21.4 us (typical) and 23.4 us (cold),
+      first version of the clock generator of 3.3: stops at 21.4 us (typical) and 23.4 us (cold),
       at the end of the first comparator phase. Without the shunt it
       stopped at 19.5 us, during the first decision.
    c. chgtol = 1e-13 with the same shunt and clock generator: 0.62 times
