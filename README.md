@@ -24,19 +24,20 @@ CLK -->[ non-overlap clock generator + switch drivers ]<-- modes --[ control log
 
 ## 1 Results
 
-The figures below come from `signoff sim signoff/legato.toml BENCH` runs made
-on 2026-12-21 from the sources of this revision, at every corner (typ: tt,
-1.2 V, 27 C; slow: ss, 1.08 V, 85 C; cold: ss, 1.08 V, -40 C; fast: ff,
-1.32 V, -40 C), all on the schematic with estimated wire loads. No block is
-drawn yet and there is no model yet, so no figure comes from an extracted
-layout or from the model. The rows of mdac_settle, ota_loop, noise and
-sw_ron are from the runs of the previous revision, whose benches and
-circuits are unchanged. The limits are the specification's, except those
-marked as the project's own.
+The figures below come from the CI run of this revision (`bash .ci/run` on a
+clean clone, which runs `signoff run signoff/legato.toml`) made on
+2026-12-21, at every corner (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 85 C;
+cold: ss, 1.08 V, -40 C; fast: ff, 1.32 V, -40 C), all on the schematic with
+estimated wire loads. No block is drawn yet and there is no model yet, so no
+figure comes from an extracted layout or from the model. The noise figures
+at typ, slow and cold come from the previous revision's runs of the same
+bench and circuits, because the run gives the row no figure while the fast
+corner has none. The limits are the specification's, except those marked as
+the project's own.
 
 | Row | Bench | Limit | typ | Worst corner |
 |---|---|---|---|---|
-| Interstage gain, A and B | mdac_gain | 1.80 to 1.90 | 1.8497, 1.8495 | 1.8493 (slow, B) |
+| Interstage gain, A and B | mdac_gain | 1.80 to 1.90 | 1.8497, 1.8495 | 1.8493 (fast, B) |
 | Gain over mismatch, 30 samples | mdac_gain | 1.80 to 1.90 | 1.8486 to 1.8505 | typical only |
 | Stage offset, input-referred, 30 samples | mdac_gain | 3 mV (project) | 2.16 mV (sample 15) | typical only |
 | Settling error at 1.92 us | mdac_settle | 0.05 % | 0.0028 % | 0.0104 % (slow) |
@@ -54,40 +55,44 @@ marked as the project's own.
 
 The supply power splits into 10.35 uW from VDD (OTA, CMFB, comparator and
 clock generator), 1.2 uW for the bias current, 0.11 uW of reference and VCM
-charge and 0.53 uW for the control logic on the kit's cells (adc_power at
-typ). The noise estimate still comes from a bench whose OTA was not at its
-working point at 85 C, so it reads low. That row and every other row that is
-not met, and the parts that are not built yet, are listed in signoff/pending
-with their reasons.
+charge and 0.53 uW for the control logic on the kit's cells. The noise
+estimate comes from a bench whose OTA is not at its working point at 85 C,
+so it reads low. The operating point of sw_ron converged only through
+ngspice's transient fallback. Both planted faults (a capacitor unit count
+and a compensation slip) failed their rows in the run. Every row that is not
+met, and every part that is not built yet, is listed in signoff/pending with
+its reason.
 
 ## 2 Run time
 
-The cost of each bench at one corner is given in the following table, as
-CPU time of the runs named above on this machine with other simulations
-sharing its eight cores. adc_convert runs its parts side by side, each part
-from its own supply ramp: three parts at typ (three, two and two
-conversions) and two at the other corners (three conversions, then the
-over-range pair).
+The cost of each bench is given in the following table, as CPU time in the
+CI run above where the bench prints it, and otherwise from single runs at
+typ on this machine with other simulations sharing its eight cores.
+adc_convert runs its parts side by side, each part from its own supply ramp:
+three parts at typ (three, two and two conversions) and two at the other
+corners (three conversions, then the over-range pair).
 
 | Bench | CPU a run | Runs in CI | CPU-minutes in CI |
 |---|---|---|---|
-| adc_convert | 24 min a part of three conversions, 17 min a part of two | typ 3 parts, others 2 | 180 |
+| adc_convert | 26 to 29 min a part of three conversions, 18 to 20 min a part of two | typ 3 parts, others 2 | 207 |
 | mdac_gain | 65 s | 4 corners, 30 samples, 4 fault runs | 41 |
-| adc_power | 942 s (analog 530 s, logic 412 s) | 1 | 16 |
+| adc_power | 1176 s (analog 660 s, logic 516 s) | 1 | 20 |
 | comp_offset | 20 s a sample | 40 samples | 14 |
 | ota_loop | 36 s | 4 corners, 4 fault runs | 5 |
-| clkgen_timing | 33 s | 4 | 2 |
 | mdac_settle | 26 s | 4 | 2 |
 | noise | 6 s | 4 | 0.4 |
 | sw_ron | 2 s | 4 | 0.1 |
-| Whole signoff run | | | about 260 |
+| clkgen_timing | 33 s | none, no row uses it | 0 |
 
-The whole `.ci/run` took CIWALL of wall time on a clean clone on 8 cores
-(CICPU CPU-minutes). The whole converter costs about 8.7 s of CPU for each
+The whole `.ci/run` took 44 minutes of wall time on a clean clone on this
+8-core machine, with 303 CPU-minutes of user time. That is over the 30
+minutes that CI aims at and the 220 CPU-minutes of the budget, and at the
+same rate it would take about 150 minutes on a 2-core machine, over the 120
+minutes that CI allows. The whole converter costs about 9 s of CPU for each
 microsecond simulated at reltol = 1e-4, so a conversion costs about 7
-CPU-minutes. The tolerance levers that the plan counts on stopped the
-simulator at some corner (design note 4.5), and the faster clock generator
-of the project's own gates is not in use yet (design note 3.3).
+CPU-minutes. The tolerance levers that the budget counts on
+stopped the simulator at some corner (design note 4.5), and the faster clock
+generator of the project's own gates is not in use yet (design note 3.3).
 
 ## 3 Use
 
