@@ -32,35 +32,16 @@ mdac_gain: interstage gain, reference step and offset of both arrays
 * ----------------------------------------------------------------------------
 * Supply, references and input
 * ----------------------------------------------------------------------------
-.param tedge = 1n
-.param rsrc  = 1k
-.param rref  = 50
-.param cdec  = 1n
+.include $ROOT/benches/include/supplies.spice
 
-* supply ramp, references and VCM that follow it
-* The bench's kit gates have a source of their own, so i(Vdd) is the current
+* The bench's kit gates have a supply of their own, so i(Vdd) is the current
 * of the MDAC and the comparator alone.
-Vdd   vdd       0 pwl(0 0 {tramp} {vdd})
 Vdrv  vdrv      0 pwl(0 0 {tramp} {vdd})
-Bcm   vcm_src   0 v = v(vdd)/2
-Rcm   vcm_src   vcm {rref}
-Ccm   vcm       0 {cdec}
-Brefp vrefp_src 0 v = v(vdd)/2 + vref/2*v(vdd)/vdd
-Rrefp vrefp_src vrefp {rref}
-Crefp vrefp     0 {cdec}
-Brefn vrefn_src 0 v = v(vdd)/2 - vref/2*v(vdd)/vdd
-Rrefn vrefn_src vrefn {rref}
-Crefn vrefn     0 {cdec}
-
-* bias sink with 0.1 V of compliance, as a mirror on the sensor chip
-Gibias ibias 0 cur = {ibias}*min(1, max(0, v(ibias)/0.1))
 
 * input through the sensor's output impedance, changed while A holds
 Vdiff vdiff     0 pwl(0 0 {tramp} {vin1} {tswap} {vin1} {tswap + tedge} {vin2})
 Binp  vinp_src  0 v = v(vdd)/2 + v(vdiff)/2
 Binn  vinn_src  0 v = v(vdd)/2 - v(vdiff)/2
-Rinp  vinp_src  vinp {rsrc}
-Rinn  vinn_src  vinn {rsrc}
 
 * ----------------------------------------------------------------------------
 * Phases, drivers and decision latches
