@@ -84,10 +84,10 @@ corners (three conversions, then the over-range pair).
 | sw_ron | 2 s | 4 | 0.1 |
 | clkgen_timing | 33 s | none, no row uses it | 0 |
 
-The whole `.ci/run` took 44 minutes of wall time on a clean clone on this
-8-core machine, with 303 CPU-minutes of user time. That is over the 30
+The whole `.ci/run` took 45 minutes of wall time on a clean clone on this
+8-core machine, with 316 CPU-minutes of user time. That is over the 30
 minutes that CI aims at and the 220 CPU-minutes of the budget, and at the
-same rate it would take about 150 minutes on a 2-core machine, over the 120
+same rate it would take about 158 minutes on a 2-core machine, over the 120
 minutes that CI allows. The whole converter costs about 9 s of CPU for each
 microsecond simulated at reltol = 1e-4, so a conversion costs about 7
 CPU-minutes. The tolerance levers that the budget counts on
@@ -106,8 +106,8 @@ The project needs these tools on the machine: the `signoff` command, ngspice
 with XSPICE and d_cosim, xschem, Yosys with read_slang, Icarus Verilog and the
 IHP SG13G2 kit under `PDK_ROOT`. `signoff` is the project's sign-off and is
 not part of this repository. Its last line is the verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means
-that every failure stands in signoff/pending. `.ci/run` installs the Python
+PASS is signed off. SIGNOFF OPEN means that every failure stands in
+signoff/pending. `.ci/run` installs the Python
 packages and calls `make test`.
 
 ## 4 Tree
