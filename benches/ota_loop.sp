@@ -4,7 +4,7 @@ ota_loop: OTA loop gain in transfer and amplify with the MDAC load
 * ============================================================================
 
 .param vcm={vdd/2}
-.param rdc=1e9
+.param rdc=1e8
 
 * ----------------------------------------------------------------------------
 * Supplies and references, one set per copy
@@ -36,7 +36,7 @@ Rcm_d vcm_d_s vcm_d 50
 * ----------------------------------------------------------------------------
 * The CMFB sits in its refresh phase (P2), the phase of every amplification.
 * Top plates and VCMFB float in the real circuit and keep their charge. Here
-* that charge is set through 1 Gohm from B sources, far below the swept band:
+* that charge is set through 100 Mohm from B sources, far below the swept band:
 * VCMFB where the SC loop leaves it, summing nodes at VCM with the
 * differential output fed back.
 .subckt mdac_loop oap oan obp obn vcm vrefp vrefn ibias vdd vss

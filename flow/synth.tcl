@@ -1,13 +1,13 @@
 # ============================================================================
-# synth.tcl    legato_ctrl to sg13g2 cells and SPICE
+# synth.tcl    logic to sg13g2 cells and SPICE
 # ============================================================================
 #
-# Run as `yosys -c flow/synth.tcl` with RTL, LIBERTY, CELL_SPICE and OUT_DIR
-# set in the environment (mk/logic.mk does this).
+# Run as `yosys -c flow/synth.tcl` with TOP, RTL (a list of files), LIBERTY,
+# CELL_SPICE and OUT_DIR set in the environment (mk/logic.mk does this).
 
 yosys -import
 
-set top        legato_ctrl
+set top        $::env(TOP)
 set rtl        $::env(RTL)
 set liberty    $::env(LIBERTY)
 set cell_spice $::env(CELL_SPICE)
@@ -16,23 +16,43 @@ set out_dir    $::env(OUT_DIR)
 # ----------------------------------------------------------------------------
 # Elaborate and map
 # ----------------------------------------------------------------------------
-read_slang $rtl --top $top
+# RTL that instantiates kit cells (the weight clock gates) needs them as
+# blackboxes before elaboration. They are read only then, because their
+# presence renames nets in the netlists of the other tops.
+proc instantiates_kit_cells {files} {
+  foreach file $files {
+    set in [open $file r]
+    set text [read $in]
+    close $in
+    if {[regexp {(?n)^\s*sg13g2_\w+\s+\w+\s*\(} $text]} {
+      return 1
+    }
+  }
+  return 0
+}
+
+if {[instantiates_kit_cells $rtl]} {
+  read_liberty -lib $liberty
+}
+read_slang {*}$rtl --top $top
 hierarchy -check -top $top
 
 # read_slang does not keep the declared port order (single-letter names such
 # as D and Q come first), so the ports are renumbered from the source header.
-proc source_ports {file top} {
-  set in [open $file r]
-  set text [read $in]
-  close $in
-  if {![regexp "module\\s+$top\\s*\\((\[^;\]*)\\);" $text -> header]} {
-    error "no ANSI header for $top in $file"
+proc source_ports {files top} {
+  foreach file $files {
+    set in [open $file r]
+    set text [read $in]
+    close $in
+    if {[regexp "module\\s+$top\\s*\\((\[^;\]*)\\);" $text -> header]} {
+      set names {}
+      foreach decl [split $header ","] {
+        lappend names [lindex [regexp -all -inline {\w+} $decl] end]
+      }
+      return $names
+    }
   }
-  set names {}
-  foreach decl [split $header ","] {
-    lappend names [lindex [regexp -all -inline {\w+} $decl] end]
-  }
-  return $names
+  error "no ANSI header for $top in $files"
 }
 
 set ports [source_ports $rtl $top]
@@ -42,8 +62,10 @@ set in [open $elaborated r]
 set text [read $in]
 close $in
 set lines {}
+set module ""
 foreach line [split $text "\n"] {
-  if {[regexp {^(\s*wire\s.*\m(?:input|output|inout)\s+)(\d+)(\s+\\(\S+))$} $line -> head id tail name]} {
+  regexp {^module\s+\\(\S+)$} $line -> module
+  if {$module eq $top && [regexp {^(\s*wire\s.*\m(?:input|output|inout)\s+)(\d+)(\s+\\(\S+))$} $line -> head id tail name]} {
     set index [lsearch -exact $ports $name]
     if {$index < 0} {
       error "port $name missing from the header of $top"
@@ -71,7 +93,7 @@ insbuf -buf sg13g2_buf_1 A X
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 
-read_liberty -lib $liberty
+read_liberty -lib -overwrite $liberty
 check -assert
 
 tee -o $out_dir/${top}_stat.txt stat -liberty $liberty
@@ -83,7 +105,7 @@ write_verilog -noattr -noexpr $out_dir/${top}_synth.v
 # write_spice orders instance pins by the ports of the cell modules, so each
 # cell gets a blackbox whose ports follow its .subckt line, supplies included.
 set outputs {X Y Q Q_N Z GCLK L_HI L_LO}
-set stub_file $out_dir/sg13g2_spice_ports.v
+set stub_file $out_dir/${top}_cell_ports.v
 set in  [open $cell_spice r]
 set out [open $stub_file w]
 foreach line [split [read $in] "\n"] {

@@ -13,7 +13,7 @@ module legato_ctrl_tb;
   localparam realtime Gap      = 10.0;
   localparam realtime High     = Period / 2 - Gap;
   localparam realtime Settle   = 1.0;
-  localparam realtime QDelay   = 300.0;
+  localparam realtime QDelay   = 1.0;
 
   localparam int Conversions   = 40;
   localparam int NoEvent       = 0;
@@ -104,6 +104,7 @@ module legato_ctrl_tb;
   int          checks;
   int          words_seen;
   bit          reset_seen;
+  realtime     reset_time;
   integer      seed;
 
   task automatic model_reset();
@@ -184,6 +185,7 @@ module legato_ctrl_tb;
     RST_N = value;
     if (!value) begin
       reset_seen = 1'b1;
+      reset_time = $realtime;
       model_reset();
       #(Settle);
       check_outputs(phase, "reset asserted");
@@ -193,25 +195,60 @@ module legato_ctrl_tb;
   endtask
 
   // --------------------------------------------------------------------------
+  // Qualifier timing
+  // --------------------------------------------------------------------------
+  // phi2 modes are clocked on PH1 rising and phi1 modes on PH2 rising, so each
+  // may move only while its clock phase is high. D and DVALID move on PH2.
+  // Reset is the one exception.
+  always @(phi2_out) begin
+    if (reset_seen && $realtime != reset_time && PH1 !== 1'b1) begin
+      failures++;
+      $display("%t phi2 modes moved with PH1 low: %b", $realtime, phi2_out);
+    end
+  end
+
+  always @(phi1_out) begin
+    if (reset_seen && $realtime != reset_time && PH2 !== 1'b1) begin
+      failures++;
+      $display("%t phi1 modes moved with PH2 low: %b", $realtime, phi1_out);
+    end
+  end
+
+  always @(D or DVALID) begin
+    if (reset_seen && $realtime != reset_time && PH2 !== 1'b1) begin
+      failures++;
+      $display("%t D or DVALID moved with PH2 low", $realtime);
+    end
+  end
+
+  // --------------------------------------------------------------------------
   // One clock cycle, phi1 then phi2
   // --------------------------------------------------------------------------
+  // Q changes just after PH1 falls, as the converter's decision register
+  // drives it, so a decision taken at the end of phi1 gets the previous
+  // cycle's value. The outputs are also checked early and late in each gap.
   task automatic run_cycle(input int event_at, input logic event_value);
     model_ph1_rise();
     PH1 = 1'b1;
     #(Settle);
     if (reset_seen) check_outputs(1, "phi1 start");
-    #(QDelay - Settle);
-    Q = $random(seed);
-    #(High / 2 - QDelay);
+    #(High / 2 - Settle);
     if (event_at == AtPhi1) apply_reset(event_value, 1);
     #(High / 2 - Settle - ((event_at == AtPhi1 && !event_value) ? Settle : 0));
     if (reset_seen) check_outputs(1, "phi1 end");
     #(Settle);
     PH1 = 1'b0;
 
-    #(Gap / 2);
+    // gap after phi1
+    #(QDelay);
+    Q = $random(seed);
+    #(Settle);
+    if (reset_seen) check_outputs(1, "gap after phi1 start");
+    #(Gap / 2 - QDelay - Settle);
     if (event_at == AtGap) apply_reset(event_value, 1);
-    #(Gap / 2 - ((event_at == AtGap && !event_value) ? Settle : 0));
+    #(Gap / 2 - Settle - ((event_at == AtGap && !event_value) ? Settle : 0));
+    if (reset_seen) check_outputs(1, "gap after phi1 end");
+    #(Settle);
 
     model_ph2_rise();
     PH2 = 1'b1;
@@ -223,7 +260,13 @@ module legato_ctrl_tb;
     if (reset_seen) check_outputs(2, "phi2 end");
     #(Settle);
     PH2 = 1'b0;
-    #(Gap);
+
+    // gap after phi2
+    #(Settle);
+    if (reset_seen) check_outputs(2, "gap after phi2 start");
+    #(Gap - 2 * Settle);
+    if (reset_seen) check_outputs(2, "gap after phi2 end");
+    #(Settle);
   endtask
 
   task automatic run_cycles(input int count);
@@ -242,6 +285,7 @@ module legato_ctrl_tb;
     checks         = 0;
     words_seen     = 0;
     reset_seen     = 1'b0;
+    reset_time     = -1.0;
     word           = '0;
     PH1            = 1'b0;
     PH2            = 1'b0;
