@@ -147,70 +147,70 @@ C {lab_pin.sym} 20 1174 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1144 0 0 {name=l103 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 20 1144 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {reference diode and VCMREF, matches MC} -40 1189 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1144 0 0 {name=MC l=8.5u w=2.2u ng=1 m=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1144 0 0 {name=MC l=8.5u w=2.8u ng=1 m=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1114 0 1 {name=l105 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 580 1174 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1144 0 0 {name=l107 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 580 1144 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {CMFB input, longer L offsets its high Vds} 520 1189 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1144 0 0 {name=M51 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1144 0 0 {name=M51 l=6u w=5.4u ng=1 m=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1140 1114 0 1 {name=l109 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1140 1174 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 1144 0 0 {name=l111 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 1140 1144 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {tail, 4 units, 3.7 uA, amplify crossover above 0.84 MHz at slow} 1080 1189 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1144 0 0 {name=M52 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {tail, 4 units, 4.2 uA, amplify crossover above 0.84 MHz at slow} 1080 1189 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1144 0 0 {name=M52 l=6u w=5.4u ng=1 m=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 1114 0 1 {name=l113 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1700 1174 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 1144 0 0 {name=l115 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 1700 1144 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1144 0 0 {name=M53 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1144 0 0 {name=M53 l=6u w=5.4u ng=1 m=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2260 1114 0 1 {name=l117 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2260 1174 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 1144 0 0 {name=l119 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 2260 1144 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1144 0 0 {name=M54 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1144 0 0 {name=M54 l=6u w=5.4u ng=1 m=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 1114 0 1 {name=l121 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2820 1174 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 1144 0 0 {name=l123 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 2820 1144 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1430 0 0 {name=M7P1 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1430 0 0 {name=M7P1 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1400 0 1 {name=l125 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 1460 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1430 0 0 {name=l127 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 20 1430 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {output sink, 4 units as the tail's, 3.6 uA a side for slewing} -40 1475 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1430 0 0 {name=M7P2 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {output sink, 4 units, 3.2 uA a side, M6 sources the rest} -40 1475 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1430 0 0 {name=M7P2 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1400 0 1 {name=l129 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 580 1460 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1430 0 0 {name=l131 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 580 1430 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1430 0 0 {name=M7P3 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1430 0 0 {name=M7P3 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1140 1400 0 1 {name=l133 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1140 1460 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 1430 0 0 {name=l135 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 1140 1430 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1430 0 0 {name=M7P4 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1430 0 0 {name=M7P4 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 1400 0 1 {name=l137 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1700 1460 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 1430 0 0 {name=l139 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 1700 1430 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1430 0 0 {name=M7N1 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1430 0 0 {name=M7N1 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2260 1400 0 1 {name=l141 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2260 1460 0 1 {name=l142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 1430 0 0 {name=l143 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 2260 1430 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1430 0 0 {name=M7N2 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1430 0 0 {name=M7N2 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 1400 0 1 {name=l145 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2820 1460 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 1430 0 0 {name=l147 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 2820 1430 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1430 0 0 {name=M7N3 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1430 0 0 {name=M7N3 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3380 1400 0 1 {name=l149 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 3380 1460 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3340 1430 0 0 {name=l151 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 3380 1430 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3920 1430 0 0 {name=M7N4 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3920 1430 0 0 {name=M7N4 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3940 1400 0 1 {name=l153 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 3940 1460 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3900 1430 0 0 {name=l155 sig_type=std_logic lab=VCMREF}
@@ -222,11 +222,11 @@ T {40 kohm, zero near the second pole} -40 1865 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 560 1820 0 0 {name=RZN w=0.5u l=78u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 1790 0 1 {name=l159 sig_type=std_logic lab=N1N}
 C {lab_pin.sym} 560 1850 0 1 {name=l160 sig_type=std_logic lab=ZN}
-C {sg13g2_pr/cap_cmim.sym} 1120 1820 0 0 {name=CCP model=cap_cmim w=38.5u l=38.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 1820 0 0 {name=CCP model=cap_cmim w=43.2u l=43.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 1790 0 1 {name=l161 sig_type=std_logic lab=ZP}
 C {lab_pin.sym} 1120 1850 0 1 {name=l162 sig_type=std_logic lab=OUTP}
-T {2.2 pF Miller cap, sets the OTA noise at 85 C} 1080 1865 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1820 0 0 {name=CCN model=cap_cmim w=38.5u l=38.5u m=1 spiceprefix=X}
+T {2.8 pF Miller cap, input noise under 250 uV at 85 C} 1080 1865 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1820 0 0 {name=CCN model=cap_cmim w=43.2u l=43.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 1790 0 1 {name=l163 sig_type=std_logic lab=ZN}
 C {lab_pin.sym} 1680 1850 0 1 {name=l164 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/cap_cmim.sym} 2240 1820 0 0 {name=CB model=cap_cmim w=12u l=12u m=1 spiceprefix=X}

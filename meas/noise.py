@@ -8,6 +8,12 @@ ngspice has no periodic noise analysis, so each clock configuration of the
 MDAC is held static and its noise is integrated across the capacitors that
 store the sample.  The integral includes the kT/C of every switch.  Each
 sample is referred to the input by the gain in front of it.
+
+In a static deck the summing nodes and VCMFB keep no charge, so at 85 C
+their leakage would rail the OTA. Each gets a noiseless DC path of 100 Mohm
+from a behavioural source that stands where the clocked circuit holds it,
+and a configuration whose outputs or summing nodes sit more than 30 mV from
+VCM gives no figure.
 """
 import os
 import re
@@ -32,6 +38,10 @@ CONFIGURATIONS = {
 }
 
 TOTAL = re.compile(r"^\s*onoise_total\s*=\s*(\S+)\s*$", re.M)
+OPERATING = re.compile(r"^\s*op_(\w+)\s*=\s*(\S+)\s*$", re.M)
+OPERATING_NODES = ("outp", "outn", "sump", "sumn", "vcm")
+COMMON_WINDOW_V = 30e-3
+DC_PATH = "100Meg"
 
 
 class NoiseError(RuntimeError):
@@ -81,8 +91,22 @@ def deck(name, header, netlist, closed, phase, array, mdac=MDAC):
         *sources,
         f"Bstored_p stored_p 0 v = {stored_charge(array, 'p')}",
         f"Bstored_n stored_n 0 v = {stored_charge(array, 'n')}",
+        "* noiseless DC paths: summing nodes follow the output, VCMFB the SC loop",
+        "Bdc_p dc_p 0 v = v(vcm) + (v(outp)-v(outn))/2",
+        "Bdc_n dc_n 0 v = v(vcm) - (v(outp)-v(outn))/2",
+        "Bdc_cm dc_cm 0 v = (v(outp)+v(outn))/2 - v(vcm) + v(xmdac.vcmref)",
+        f"Rdc_p dc_p xmdac.sump {DC_PATH} noisy=0",
+        f"Rdc_n dc_n xmdac.sumn {DC_PATH} noisy=0",
+        f"Rdc_cm dc_cm xmdac.vcmfb {DC_PATH} noisy=0",
         ".control",
         "set num_threads=1",
+        "op",
+        "let op_outp = v(outp)",
+        "let op_outn = v(outn)",
+        "let op_sump = v(xmdac.sump)",
+        "let op_sumn = v(xmdac.sumn)",
+        "let op_vcm = v(vcm)",
+        *[f'echo "op_{node} = $&op_{node}"' for node in OPERATING_NODES],
         "noise v(stored_p,stored_n) Vinp dec 20 100 1e11",
         "setplot noise2",
         "print onoise_total",
@@ -112,6 +136,27 @@ def check_log(log, name, returncode=0):
     if "Transient op started" in log:
         raise NoiseError(f"the {name} configuration has no operating point of its own (ngspice fell back "
                          f"to a transient one), see noise_{name}.log")
+
+
+def operating_point(log, name, window=COMMON_WINDOW_V):
+    """Refuse a configuration whose outputs or summing nodes are far from VCM."""
+    found = {}
+    for node, value in OPERATING.findall(log):
+        if node in found:
+            raise NoiseError(f"{name}: the operating point prints op_{node} twice")
+        try:
+            found[node] = float(value)
+        except ValueError:
+            raise NoiseError(f"{name}: op_{node} '{value}' is not a number") from None
+    missing = [node for node in OPERATING_NODES if node not in found]
+    if missing:
+        raise NoiseError(f"{name}: the log gives no operating point for {', '.join(missing)}")
+    for node in OPERATING_NODES[:-1]:
+        offset = found[node] - found["vcm"]
+        if abs(offset) > window:
+            raise NoiseError(f"{name}: {node} sits {offset * 1e3:+.1f} mV from VCM at the operating point, "
+                             f"more than {window * 1e3:.0f} mV, so the OTA is not at its working point")
+    return found
 
 
 def total(log, name):
@@ -150,6 +195,7 @@ def main():
     try:
         for name, (closed, phase, array) in CONFIGURATIONS.items():
             log = run(deck(name, header, netlist, closed, phase, array), folder, name)
+            operating_point(log, name)
             totals[name] = total(log, name)
     except NoiseError as error:
         raise SystemExit(f"noise.py: {error}")

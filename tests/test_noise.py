@@ -84,3 +84,39 @@ def test_error_line_or_exit_code_fails():
     with pytest.raises(noise.NoiseError, match="ngspice failed"):
         noise.check_log("onoise_total = 1e-4\n", "track", returncode=1)
     noise.check_log("onoise_total = 1e-4\n", "track")
+
+
+# ----------------------------------------------------------------------------
+# Operating point of a configuration
+# ----------------------------------------------------------------------------
+def operating_log(outp=0.6, outn=0.6, sump=0.6, sumn=0.6, vcm=0.6):
+    return "\n".join(f"op_{name} = {value}" for name, value in
+                     (("outp", outp), ("outn", outn), ("sump", sump), ("sumn", sumn), ("vcm", vcm)))
+
+
+def test_working_point_near_vcm_is_taken():
+    found = noise.operating_point(operating_log(outp=0.62, outn=0.58, sump=0.61), "amplify")
+    assert found["outp"] == pytest.approx(0.62)
+
+
+def test_outputs_at_zero_give_no_figure():
+    with pytest.raises(noise.NoiseError, match="outp sits -600.0 mV"):
+        noise.operating_point(operating_log(outp=0.0, outn=0.0), "amplify")
+
+
+@pytest.mark.parametrize("node", ["outp", "outn", "sump", "sumn"])
+@pytest.mark.parametrize("offset", [+0.031, -0.031])
+def test_each_node_is_held_to_the_window_both_ways(node, offset):
+    with pytest.raises(noise.NoiseError, match=node):
+        noise.operating_point(operating_log(**{node: 0.6 + offset}), "transfer")
+    noise.operating_point(operating_log(**{node: 0.6 + offset * 0.9}), "transfer")
+
+
+def test_missing_operating_point_fails():
+    with pytest.raises(noise.NoiseError, match="no operating point for sumn"):
+        noise.operating_point(operating_log().replace("op_sumn = 0.6", ""), "track")
+
+
+def test_garbled_operating_point_fails():
+    with pytest.raises(noise.NoiseError, match="not a number"):
+        noise.operating_point(operating_log().replace("op_vcm = 0.6", "op_vcm = nan0x"), "track")
