@@ -32,12 +32,39 @@ Xloadr  rdyo rdy vdd 0 sg13g2_inv_1
 set num_threads=1
 option noinit
 
+* ends of the search
+* A swapped or stuck comparator fails to decide low at the low end and high
+* at the high end, and then the search gives no figure.
+let low  = -60m
+let high = 60m
+let vin  = low
+let half = vin / 2
+let halfn = -half
+alter Vinp dc = $&half
+alter Vinn dc = $&halfn
+tran 2n 7.8u 0 10n
+let q_low = v(q)[length(v(q)) - 1] gt v(mid)[0]
+set q_low_keep = $&q_low
+destroy all
+let vin  = high
+let half = vin / 2
+let halfn = -half
+alter Vinp dc = $&half
+alter Vinn dc = $&halfn
+tran 2n 7.8u 0 10n
+let q_high = v(q)[length(v(q)) - 1] gt v(mid)[0]
+set q_high_keep = $&q_high
+destroy all
+let ends_ok = $q_high_keep and not($q_low_keep)
+if ends_ok = 0
+  echo "the comparator does not decide low at -60 mV and high at +60 mV, no figure"
+  quit 1
+end
+
 * bisection on the differential input
 * Each step is a fresh two-cycle run, so no decision history carries over.
-let low  = -20m
-let high = 20m
 let step = 0
-while step < 16
+while step < 18
   let vin  = (low + high) / 2
   let half = vin / 2
   let halfn = -half
