@@ -16,17 +16,21 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 all: build convert
 
-build: cells logic synth
+build: cells logic synth layout
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
 # ----------------------------------------------------------------------------
 cells: $(NETLISTS)
 
+# written beside the schematic first, so a failing generator leaves it whole
 cells/cap_array.sch: scripts/gen_cap_array.py
-	python3 $< > $@
+	python3 $< > $@.new
+	mv $@.new $@
 
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/cells
 	@mkdir -p $(HOME)/.xschem
@@ -51,6 +55,7 @@ convert: cells logic
 test: build
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory logic-test
+	signoff run signoff/mdac.toml
 	signoff run signoff/legato.toml
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending

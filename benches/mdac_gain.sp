@@ -27,7 +27,9 @@ mdac_gain: interstage gain, reference step and offset of both arrays
 
 * chgtol = 1e-13 takes 0.65 times the iterations of the default. At the four
 * corners it moved the gains by at most 3e-4 and the offsets by under 5 uV.
-.option chgtol=1e-13
+* rshunt = 1e12 gives the decision latches' inner nodes a DC path: without it
+* two of the 30 mismatch samples stopped with a timestep too small there.
+.option chgtol=1e-13 rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supply, references and input

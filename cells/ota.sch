@@ -147,12 +147,12 @@ C {lab_pin.sym} 20 1174 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1144 0 0 {name=l103 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 20 1144 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {reference diode and VCMREF, matches MC} -40 1189 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1144 0 0 {name=MC l=8.5u w=3.6u ng=1 m=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1144 0 0 {name=MC l=8.5u w=3.45u ng=1 m=1 as=1.173p ad=1.173p ps=7.58u pd=7.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1114 0 1 {name=l105 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 580 1174 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1144 0 0 {name=l107 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 580 1144 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {CMFB input, W centres the output within 2 mV of VCM at every corner} 520 1189 0 0 0.18 0.18 {}
+T {CMFB input, W centres the clocked output common mode on VCM} 520 1189 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1144 0 0 {name=M51 l=6u w=5.4u ng=1 m=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1140 1114 0 1 {name=l109 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1140 1174 0 1 {name=l110 sig_type=std_logic lab=VSS}

@@ -12,7 +12,9 @@ The plan was reviewed from the specification and the plan alone, before any
 design work. Each finding below was worked as a concrete case through the plan
 and then fixed in the plan and the limits. A second reading of the plan and
 the specification added the cases C1 to C3, which were checked against the
-first-cut circuits.
+first-cut circuits. The first transistor-level cut was reviewed in the same
+way at its landing, and its findings R13 to R22, with R23 to R26 from the
+review of the plan's changes, close the table.
 
 2 Findings
 ----------
@@ -36,16 +38,19 @@ listed in the following table.
      - serious
      - The calibration engine refuses a rank-deficient matrix, identical
        streams, a negative weight and a weight ratio outside 0.45 to 0.65.
-     - A calibration test that flips each stage in turn. It comes with the
-       calibration engine, which is not built yet.
+     - tests/test_calib.py flips each of the eleven stages in turn at
+       G = 1.80, 1.85 and 1.90 and expects a refusal. The last ratio
+       a12/a11 has a lower limit of 0.30 of its own, because the last
+       decision has no reference step after it and its true weight gives
+       0.449 to 0.456.
    * - R2
      - A full-scale tone at 0.225 f_s leaks into a stop band that starts at
        the band edge, and the weights fit the signal (47.5 dB in band).
      - serious
      - The record is windowed and the stop band starts a guard above f_N/2,
        with 100 dB of rejection.
-     - A calibration test with a tone within 10 % of the band edge, and
-       model_sndr. Both come with the model and the engine.
+     - tests/test_calib.py calibrates a tone within 10 % of the band edge,
+       off the FFT grid, and model_sndr does the same at every corner.
    * - R3
      - With VREF = 0.55 V, a 15 mV stage offset and a 27 mV comparator
        error, the first residue reaches 0.529 V.
@@ -60,8 +65,7 @@ listed in the following table.
      - serious
      - The drawn core gets its layout key and its own configuration of kind
        analog.
-     - signoff/mdac.toml in CI. It comes with the layout, which is not
-       drawn yet.
+     - signoff/mdac.toml in CI.
    * - R5
      - At Ron·C = 150 ns the stored residue is 0.9 % off at cold and the
        in-loop switches cost up to 28 degrees.
@@ -88,7 +92,7 @@ listed in the following table.
      - The model's noise had no source.
      - minor
      - The model's benches run .noise and kT/C at their own corner.
-     - model_sndr at every corner. It comes with the model.
+     - model_sndr at every corner.
    * - R9
      - Control signals timed by CLK changed inside the 5 ns non-overlap gap at
        the fast corner.
@@ -141,5 +145,99 @@ listed in the following table.
      - minor
      - model_sndr also calibrates and measures with a full-scale tone below
        a third of the band edge and prints the lower SNDR as sndr_db.
-     - model_sndr. It comes with the model, and the rule stands in the
-       pending list until then.
+     - model_sndr prints the lower SNDR of the two tones as sndr_db.
+   * - R13
+     - The static noise decks gave VCMFB and the summing nodes no DC path,
+       so at 85 C leakage railed the OTA and the figure was switch kT/C
+       alone. Biased at its working point the first cut gave 246 to 274 uV.
+     - serious
+     - Noiseless 100 Mohm DC paths on the summing nodes and VCMFB, no figure
+       from a point more than 30 mV from VCM, and Miller capacitors of
+       2.8 pF with the tail current scaled to keep the crossover.
+     - The noise row at every corner at 85 C, and tests/test_noise.py, in
+       which outputs at 0 V give no figure.
+   * - R14
+     - An inverted converter passed the function rows with 0.30 LSB.
+     - serious
+     - The line's slope must lie within 5 % of one and both reference steps
+       must be positive.
+     - tests/test_convert.py with a flipped reference and an inverted
+       converter, both refused.
+   * - R15
+     - The offset search could not fail for a swapped or stuck comparator.
+     - serious
+     - The search runs over +/-60 mV and gives no figure unless the low end
+       decides low and the high end high.
+     - tests/test_comp_offset.py runs the deck with the inputs swapped and
+       expects no figure.
+   * - R16
+     - CI took 83 minutes on 8 cores.
+     - serious
+     - mdac_gain on the MDAC alone, fewer conversions per corner, no
+       buffers between the logic's bridges and the clock generator.
+     - CPU-minutes and wall time of each CI run in the README.
+   * - R17
+     - The power row had no figure.
+     - serious
+     - adc_power as two runs side by side, the analog converter and the
+       synthesised logic alone.
+     - The power row in CI.
+   * - R18
+     - adc_convert stopped with a timestep too small at the fast corner.
+     - serious
+     - The stop did not recur once each part starts from its own power-up.
+       Its cause was not traced.
+     - The function row at the fast corner.
+   * - R19
+     - The logic bench could not see a qualifier that moves in a gap or a
+       decision taken on the wrong edge, and CI never ran the gate-level
+       bench.
+     - minor
+     - Checks inside each gap, Q changing just after PH1 falls, and the
+       gate-level bench in make test.
+     - tests/test_logic_mutants.py applies both mutants
+       (tests/faults/phi2_modes_on_ph2_fall.patch and
+       tests/faults/decision_on_ph1_fall.patch) and expects failures.
+   * - R20
+     - A design note named reset switches that the circuit does not have.
+     - minor
+     - The note was corrected, and start-up has its own figure.
+     - The startup row reads adc_convert.settle_us.
+   * - R21
+     - The measurement tests did not pin their sampling instants.
+     - minor
+     - Not done. The synthetic waveforms of tests/test_convert.py are still
+       valid outside the instants that the measurement reads.
+     - None yet. The finding stands open in the pending list.
+   * - R22
+     - Benches stood a 20 fF capacitor in for the comparator and left out
+       the hold phase.
+     - minor
+     - Not done. mdac_settle and ota_loop still load the output with 20 fF,
+       and ota_loop runs transfer and amplify only.
+     - None yet. The finding stands open in the pending list.
+   * - R23
+     - The whole-converter CPU budget could not hold.
+     - serious
+     - The full input set at typical only, three DC inputs and the
+       over-range pair at the other corners, and start-up from the same
+       runs.
+     - CPU-minutes of each bench in the README.
+   * - R24
+     - The power bench's budget could not hold.
+     - serious
+     - Energy of one conversion after power-up and one after reset, side by
+       side.
+     - adc_power within its budget.
+   * - R25
+     - The OTA crossover floor allowed a settling miss.
+     - serious
+     - A crossover above 0.84 MHz in amplify at slow with the input pair
+       included, and an output stage that slews a 0.5 V step in time.
+     - ota_loop prints ugf_mhz_amplify at every corner, and mdac_settle at
+       slow and cold.
+   * - R26
+     - The block and power tables disagreed.
+     - minor
+     - 0.3 uW for the comparator and 2 uW for the clock generator.
+     - adc_power at typical.

@@ -6,21 +6,9 @@
 + en_afb enb_afb en_asum enb_asum en_arefp enb_arefp en_arefn enb_arefn
 + en_btop enb_btop en_bsmp enb_bsmp en_bfb enb_bfb en_bsum enb_bsum
 + en_brefp enb_brefp en_brefn enb_brefn p1 p1b p2 p2b ibias vdd vss
-.param cwire_top=20f cwire_bot=15f cwire_sum=25f cwire_out=50f
+.param cwire_sum=25f cwire_out=50f
 
-* estimated wire loads, zero once drawn
-Cw_tap tap vss {cwire_top}
-Cw_tan tan vss {cwire_top}
-Cw_tbp tbp vss {cwire_top}
-Cw_tbn tbn vss {cwire_top}
-Cw_bsap bsap vss {cwire_bot}
-Cw_bsan bsan vss {cwire_bot}
-Cw_bfap bfap vss {cwire_bot}
-Cw_bfan bfan vss {cwire_bot}
-Cw_bsbp bsbp vss {cwire_bot}
-Cw_bsbn bsbn vss {cwire_bot}
-Cw_bfbp bfbp vss {cwire_bot}
-Cw_bfbn bfbn vss {cwire_bot}
+* estimated wire loads between the blocks; the drawn leaves carry their own
 Cw_sump sump vss {cwire_sum}
 Cw_sumn sumn vss {cwire_sum}
 Cw_outp outp vss {cwire_out}
