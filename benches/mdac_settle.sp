@@ -170,8 +170,17 @@ Xmdac vinp vinn vrefp vrefn vcm outp outn
 + en_brefp enb_brefp en_brefn enb_brefn p1 p1b p2 p2b ibias vdd 0 legato_mdac
 
 * comparator input
-Ccmp_p outp 0 20f
-Ccmp_n outn 0 20f
+* comparator as the OTA's load, deciding in every phi1 as in the converter
+* Its clock follows phi1 by the clock generator's delay, so it decides once the
+* sampling array has opened.
+.param tcmp = 20n
+Vcmpclk cmpclk_free 0 pulse(0 1 {tdclk + tgap/2 + tcmp} {tedge} {tedge} {width - tcmp} {tclk})
+Bcmpclk cmpclk 0 v = v(cmpclk_free)*(1 - v(long))
+Xd_cmp cmpclk cclk cclkb vdd enable_driver
+Xcmp  outp outn cclk cq cqb crdy vdd 0 comp
+Xcq   cqo   cq   vdd 0 sg13g2_inv_1
+Xcqb  cqbo  cqb  vdd 0 sg13g2_inv_1
+Xcrdy crdyo crdy vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
