@@ -42,6 +42,36 @@ caused it and how it was fixed. Entries that are not fixed say so.
    gives its normal and long-phase operations the same history for this
    reason.
 
+2.4 Miller capacitors for the noise row
+   With DC paths on the summing nodes and VCMFB, the first cut (1.22 pF)
+   gave 246 to 274 uV at 85 C. Doubling Cc to 2.2 pF with the tail current
+   scaled still gave 259.5 uV at the fast corner, because about 68 uV of the
+   stored noise lies below 10 kHz. Longer loads (W/L 2/12) took it only to
+   253.6 uV and dropped the common-mode margin to 32 degrees, and a larger
+   input pair (12/3 um units) raised it to 254.6 uV through the lower
+   feedback factor. 2.6 pF gave 250.9 uV. The Miller capacitors are now
+   2.8 pF, with the tail at 4.2 uA, which gives 248.6 uV at the fast corner
+   and 214 to 228 uV elsewhere (signoff sim runs of the noise bench,
+   2026-12-21). The OTA then draws 11.95 uA, 14.3 uW at typical, against the
+   14 uW of the plan's budget. A sink of 2.9 uA a side to save it took the
+   amplify settling at cold to 0.114 %, so the sink stays at 3.2 uA.
+
+2.5 Output stage slewing and the output common mode
+   With Cc doubled and the first output sink (2.3 uA a side), a full-scale
+   transfer at slow swung the output common mode by 150 mV, the falling
+   output slewed on the sink alone, and the stored residue was 0.047 % off at
+   slow and 0.070 % at cold. A larger sink (3.2 uA a side) and the nulling
+   resistor kept at 40 kohm bring the error to 0.012 % or less on the
+   schematic. A 27 kohm resistor, placed for the new second pole, lost 28
+   degrees and was dropped.
+
+2.6 Centre of the output common mode
+   The CMFB input device sets where the SC loop holds the output common
+   mode. Sized on the static operating point (3.6 um, within 2 mV of VCM at
+   every corner), the clocked converter settled about 9 mV below VCM at
+   every other phase end at slow, and one full-scale transfer took it to
+   13.9 mV below. 3.45 um moves the clocked centre up by about 4 mV.
+
 3 Comparator and clock generator
 --------------------------------
 
@@ -180,13 +210,16 @@ caused it and how it was fixed. Entries that are not fixed say so.
    other draws than those of the old bench, and the OTA itself is
    unchanged.
 
-4.8 Noise estimate at the fast corner (open)
-   At the fast corner (ff, 1.32 V) heated to 85 C, ngspice finds no
+4.8 Noise estimate at the fast corner
+   At the fast corner (ff, 1.32 V) heated to 85 C, ngspice found no
    operating point of its own for the static amplify configuration of the
-   noise bench and falls back to a transient one, which gave 474 uV stored
-   on the sampling array against 96 to 104 uV at the other corners. The
-   noise script now refuses such a run, so the row has no figure at that
-   corner until the configuration's floating nodes get a defined bias.
+   noise bench, and at the other corners leakage railed the OTA, so the
+   figure was switch kT/C alone. Noiseless 100 Mohm paths from behavioural
+   sources now hold the summing nodes and VCMFB where the clocked circuit
+   holds them, and a configuration whose outputs or summing nodes lie more
+   than 30 mV from VCM gives no figure. 30 Mohm gave 174 uV in transfer
+   against 184 uV at 100 Mohm, because the path sets how much of the
+   OTA's low-frequency noise is integrated, so the higher value is kept.
 
 5 Benches
 ---------
@@ -237,3 +270,22 @@ caused it and how it was fixed. Entries that are not fixed say so.
    too small on the node where the bench's 1 kOhm source meets a kit buffer
    input, whose time constant is a few ps. The logic deck uses trapezoidal
    integration.
+
+5.8 Settling of the extracted core with the comparator as load (open)
+   With the comparator deciding in every phi1 in place of 20 fF, the
+   schematic MDAC keeps its stored residue within 0.012 % at typical. The
+   extracted core gives 0.045 % with 20 fF and 0.053 % with the comparator at
+   typical, against 0.05 %, while slow, cold and fast stay at 0.044 % or less
+   (signoff sim runs of mdac_settle, 2026-12-21). The difference between the
+   drawn and the schematic core is not traced. Coupling between the drawn
+   array's plates, which the schematic does not have, is suspected.
+
+5.9 Supply power of the weighted sum on kit cells (open)
+   The digital top with the weighted sum is 933 kit cells with 282
+   flip-flops. On transistors, the sparse solver spent 131 s reordering its
+   matrix before the first time point, and KLU cut that to 0.1 s. With KLU and
+   reltol = 1e-3 the run reached 24.08 us of the 74 us in 850 CPU seconds
+   and then stopped with a timestep too small at a PH2 edge, so one
+   conversion would take about 43 CPU minutes against the 25 of the bench.
+   adc_power therefore still simulates the control logic alone.
+

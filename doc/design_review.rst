@@ -206,16 +206,20 @@ listed in the following table.
    * - R21
      - The measurement tests did not pin their sampling instants.
      - minor
-     - Not done. The synthetic waveforms of tests/test_convert.py are still
-       valid outside the instants that the measurement reads.
-     - None yet. The finding stands open in the pending list.
+     - The synthetic residues of tests/test_convert.py slew through the
+       first part of each amplify phase, and each decision appears just
+       after PH1 falls, as the converter's register gives it.
+     - tests/test_convert.py reads the residues 30 ns into the amplify phase
+       and the decisions half a period early, and neither passes. The gain
+       bench's tests were not changed.
    * - R22
      - Benches stood a 20 fF capacitor in for the comparator and left out
        the hold phase.
      - minor
-     - Not done. mdac_settle and ota_loop still load the output with 20 fF,
-       and ota_loop runs transfer and amplify only.
-     - None yet. The finding stands open in the pending list.
+     - The comparator, in reset, loads the OTA in ota_loop, which also runs
+       the hold configuration, and mdac_settle has the comparator deciding
+       in every phi1.
+     - ota_loop and mdac_settle at every corner, and the crossings.
    * - R23
      - The whole-converter CPU budget could not hold.
      - serious

@@ -10,7 +10,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from meas import convert, convert_bench, spice  # noqa: E402
+from meas import MeasurementError, convert, convert_bench, spice  # noqa: E402
 
 PERIOD = 1 / 260e3
 SUPPLY = 1.2
@@ -54,11 +54,21 @@ def waveforms(inputs_v, settle=1, swap_track_edge=False, stages=STAGES):
         gap = (time > start - PERIOD / 2 - 10e-9) & (time <= start - PERIOD / 2 + 10e-9)
         track[tracking & ~gap] = SUPPLY
         source[(time > start - 13 * PERIOD + PERIOD) & (time <= start + PERIOD)] = value
+        # x_k slews from x_(k-1) in the phi2 of cycle k, is settled only in
+        # its last 300 ns and is held through the phi1 that follows
+        previous = 0.0
         for cycle in range(12):
             begin = start + cycle * PERIOD
-            residue[(time > begin) & (time <= begin + PERIOD)] = residues[cycle] * convert.FULL_SCALE_V
+            settled = begin + PERIOD / 2 - 300e-9
+            slewing = (time > begin) & (time <= settled)
+            share = (time[slewing] - begin) / (settled - begin)
+            residue[slewing] = (previous + (residues[cycle] - previous) * share) * convert.FULL_SCALE_V
+            residue[(time > settled) & (time <= begin + PERIOD)] = residues[cycle] * convert.FULL_SCALE_V
+            previous = residues[cycle]
+        # y_k is decided in the phi1 of cycle k and leaves the register just
+        # after PH1 falls, then holds for one period
         for cycle in range(1, 13):
-            begin = start + (cycle - 1) * PERIOD + PERIOD / 2 + 50e-9
+            begin = start + cycle * PERIOD + 2e-9
             decision[(time > begin) & (time <= begin + PERIOD)] = SUPPLY if decisions[cycle - 1] > 0 else 0.0
     # held in reset before the first conversion: the enable follows each phase
     idle = time < start0 - 13 * PERIOD - PERIOD
@@ -157,6 +167,27 @@ def test_swapped_tracking_edge_is_not_a_pass():
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
+def word_error_or_refusal(**instants):
+    """The word error of the synthetic converter read at other instants, or None if refused."""
+    records = convert.conversions(waveforms(INPUTS), PERIOD, SUPPLY, **instants)
+    try:
+        results, *_ = convert.figures(records, INPUTS)
+    except MeasurementError:
+        return None
+    return results["word_error_lsb"]
+
+
+def test_residues_read_early_in_the_amplify_phase_are_not_a_pass():
+    assert word_error_or_refusal() < 0.5
+    error = word_error_or_refusal(residue_lead=PERIOD / 2 - 30e-9)
+    assert error is None or error > 1.0
+
+
+def test_decisions_read_half_a_period_early_are_not_a_pass():
+    error = word_error_or_refusal(decision_lag=200e-9 - PERIOD / 2)
+    assert error is None or error > 1.0
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(convert.MeasurementError, match="no such file"):
         convert.read_wrdata(str(tmp_path / "convert.dat"))
