@@ -25,11 +25,10 @@ mdac_gain: interstage gain, reference step and offset of both arrays
 .param vin1 = 0.37
 .param vin2 = -0.29
 
-* chgtol = 1e-13 takes 0.65 times the iterations of the default. At the four
-* corners it moved the gains by at most 3e-4 and the offsets by under 5 uV.
-* rshunt = 1e12 gives the decision latches' inner nodes a DC path: without it
-* two of the 30 mismatch samples stopped with a timestep too small there.
-.option chgtol=1e-13 rshunt=1e12
+* The tolerances are the configuration's. chgtol = 1e-13 took 0.65 times the
+* iterations, but on the extracted core two of the 30 mismatch samples stopped
+* with a timestep too small in the decision latches, and with rshunt = 1e12
+* added two others stopped on the reset enable.
 
 * ----------------------------------------------------------------------------
 * Supply, references and input

@@ -277,8 +277,11 @@ caused it and how it was fixed. Entries that are not fixed say so.
    extracted core gives 0.045 % with 20 fF and 0.053 % with the comparator at
    typical, against 0.05 %, while slow, cold and fast stay at 0.044 % or less
    (signoff sim runs of mdac_settle, 2026-12-21). The difference between the
-   drawn and the schematic core is not traced. Coupling between the drawn
-   array's plates, which the schematic does not have, is suspected.
+   drawn and the schematic core is not traced. Two suspects have not been
+   tried: coupling between the drawn array's plates, which the schematic
+   does not have, and the drawn OTA's unequal output wiring (49.6 fF on OUTP
+   against 43.8 fF on OUTN), which turns the comparator's common-mode kick
+   into a differential error.
 
 5.9 Supply power of the weighted sum on kit cells (open)
    The digital top with the weighted sum is 933 kit cells with 282
