@@ -21,6 +21,7 @@ build: cells logic synth layout
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/datasheet.mk
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
