@@ -105,6 +105,14 @@ caused it and how it was fixed. Entries that are not fixed say so.
    reference-select gates let REFP and REFN overlap by 0.16 V (fixed by
    sizing the NOR3 inputs apart).
 
+   With the OTA of 2.4, both versions were run side by side at the slow
+   corner (signoff sim of adc_convert, 2026-12-21, Miller capacitors of
+   2.8 pF, CMFB input of 3.6 um). The version of own gates took 1927 CPU
+   seconds against 2972 s for the kit cells, 0.65 times, with a word error
+   of 0.56 LSB against 0.035 LSB. Both gave settle_us = 117.7 us, because a
+   full-scale transfer took the output common mode 11.5 mV (own gates) and
+   13.9 mV (kit cells) below VCM after it had settled (note 2.6).
+
 3.4 Summing node released last
    With the first version of 3.3 the residues no longer followed a linear
    stage. The stage-fit residuals grew from 0.2 mV to 3.3 mV, with a memory

@@ -7,7 +7,8 @@ import subprocess
 
 from meas import MeasurementError
 
-FAILED = re.compile(r"^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted", re.M | re.I)
+FAILED = re.compile(r"^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open input file|"
+                    r"mismatched XSPICE/co-simulator", re.M | re.I)
 FALLBACK = "Transient op started"
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I)
 

@@ -294,3 +294,13 @@ def test_every_corner_judges_the_over_range_pair():
         assert values[values.index(0.6) + 1] == -0.5
         assert -0.5 in values[:values.index(0.6)] and 0.5 in values and 0.002 in values
         assert any(0 not in convert_bench.over_range(part) for part in parts)
+
+
+@pytest.mark.parametrize("line", [
+    "/build/logic/legato_ctrl.vvp: Unable to open input file.",
+    "Instance: actrl   Message: Warning: mismatched XSPICE/co-simulator output counts: 36/0.",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.4e-05",
+])
+def test_a_run_without_its_logic_or_with_a_stop_is_failed(line):
+    assert spice.FAILED.search(f"Circuit: adc_convert\n{line}\nNo. of Data Rows : 1\n")
+    assert not spice.FAILED.search("Circuit: adc_convert\nNo. of Data Rows : 1\n")
