@@ -25,10 +25,13 @@ mdac_gain: interstage gain, reference step and offset of both arrays
 .param vin1 = 0.37
 .param vin2 = -0.29
 
-* The tolerances are the configuration's. chgtol = 1e-13 took 0.65 times the
-* iterations, but on the extracted core two of the 30 mismatch samples stopped
-* with a timestep too small in the decision latches, and with rshunt = 1e12
-* added two others stopped on the reset enable.
+* Gear integration stopped with a timestep too small in one or two of the 30
+* mismatch samples on the extracted core, at a different node for each set
+* of tolerances tried (chgtol = 1e-13, with rshunt = 1e12, and the
+* configuration's own). Trapezoidal integration runs through all three
+* samples that stopped, with gains within 7e-5 and offsets within 2 uV of the
+* runs that gear finished, so this deck overrides the method.
+.option method=trap
 
 * ----------------------------------------------------------------------------
 * Supply, references and input
