@@ -13,6 +13,10 @@ process and passives meet in a way that no locked corner covers. Every row
 was met at every crossing. The figures below are on the schematics with
 estimated wire loads.
 
+These runs were made with the OTA of 2.8 pF Miller capacitors, which was
+later replaced by the first-cut OTA (design notes, section 2.4). They have
+not been repeated with the OTA in use.
+
 1 Corners
 ---------
 

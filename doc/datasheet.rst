@@ -296,7 +296,7 @@ against the measured figures in the following table.
 ===================================  ===========  ==============  ==============================================
 Item                                 Budget (uW)  Measured (uW)   Run
 ===================================  ===========  ==============  ==============================================
-OTA with bias mirror                 14           14.3            ota_loop at typ, 07:26 UTC on 2026-12-21
+OTA with bias mirror                 9.3          9.3             ota_loop at typ, 08:26 UTC on 2026-12-21
 CMFB and comparator                  0.5          0.09            comp_offset, corner crossings run 1 at tt
 Clock generator and switch drivers   2            1.07 to 1.27    clkgen_timing, corner crossings run 1 at tt
 IBIAS (1 uA at VDD)                  1.2          1.2             set by the bench
@@ -306,41 +306,38 @@ Total                                19.2         no figure       limit 40, stre
 ===================================  ===========  ==============  ==============================================
 
 The OTA figure is the supply current that ota_loop prints in its transfer
-configuration, 12.92 uA with the extracted core, less the 1.0 uA of IBIAS,
-at 1.2 V, which is 2 % over its budget. The schematic gave 11.95 uA, the same
-14.3 uW (design notes, section 2.4). The Miller capacitors are 2.8 pF
-against the 2.4 pF of the plan, with the tail current scaled to keep the
-crossover (design review, R13). The CMFB draws no static current. The
-reference figure comes from the first cut, whose logic had no weighted sum
-yet, and no run since has measured the supply power of the whole macro. The
-power bench still simulates the control logic alone, because the digital
-top with the weighted sum stopped with a timestep too small on transistors
-and would cost about 43 CPU-minutes a conversion (design notes, section
-5.9).
+configuration, 8.76 uA with the extracted core, less the 1.0 uA of IBIAS,
+at 1.2 V. The OTA is the first cut, with Miller capacitors of 1.22 pF. A
+version with 2.8 pF and the tail current scaled (14.3 uW) met the noise row
+but carried 5 to 7 LSB of memory from an over-range conversion into the
+next one at slow and cold, so it was not kept (design notes, section 2.4).
+The CMFB draws no static current. The reference figure comes from the first
+cut, whose logic had no weighted sum yet, and no run since has measured the
+supply power of the whole macro. The power bench still simulates the
+control logic alone, because the digital top with the weighted sum stopped
+with a timestep too small on transistors and would cost about 43
+CPU-minutes a conversion (design notes, section 5.9).
 
 The noise budget of the plan (section 6) at 85 C, referred to the input, is
 set against the noise bench in the following table. The figures come from
-``signoff sim -j 2 signoff/legato.toml noise ota_loop --corner
-typ,slow,cold,fast --samples 0`` at 07:26 UTC on 2026-12-21, with the
-extracted core (commit d3cb468 with the signoff/legato.toml of commit
-046afef).
+``signoff sim signoff/legato.toml noise --corner NAME --samples 0`` at
+08:26 UTC on 2026-12-21, with the extracted core and the first-cut OTA.
 
 ==========================================  ===========  =============  ==============
 Source (uV rms)                             Budget       typ at 85 C    fast at 85 C
 ==========================================  ===========  =============  ==============
 Input sampling                              96           97.8           99.8
-Transfer of x0                              145          162.6          178.9
-Cycles 1 to 11 (each amplification / G^k)   115          120.5          134.3
-Total, root sum of squares                  208 (typ)    224.7          245.0
+Transfer of x0                              145          184.8          201.6
+One amplification, stored                   (151, 96)    217.8          239.6
+Total, root sum of squares                  208 (typ)    251.6          272.6
 ==========================================  ===========  =============  ==============
 
-Every term is above its budget, and the total at the fast corner is 245.0 uV
-against the specification's 250 uV, with the Miller capacitors of 2.8 pF.
-The slow and cold corners give 211.4 uV. The cycle term is the noise of one
-amplification (187.5 uV at typ, 209.1 uV at fast) times 0.64, the root sum
-of 1/G^2k over the eleven cycles. On the schematic the same bench gave
-248.6 uV at the fast corner (design notes, section 2.4), and the corner
-crossings found 248.3 uV at ff, 1.32 V, 85 C.
+The noise row is not met: 251.6 uV at typical and 272.6 uV at the fast
+corner against the specification's 250 uV, while slow and cold give
+237.7 uV. The plan's fix, Miller capacitors of about 2.4 pF, was built with
+2.8 pF and gave 245.0 uV at the fast corner with the extracted core, but it
+is not in use for the reason given above. The row stands in the pending
+list.
 
 8 Logic
 -------

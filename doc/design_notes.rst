@@ -42,7 +42,7 @@ caused it and how it was fixed. Entries that are not fixed say so.
    gives its normal and long-phase operations the same history for this
    reason.
 
-2.4 Miller capacitors for the noise row
+2.4 Miller capacitors for the noise row (open)
    With DC paths on the summing nodes and VCMFB, the first cut (1.22 pF)
    gave 246 to 274 uV at 85 C. Doubling Cc to 2.2 pF with the tail current
    scaled still gave 259.5 uV at the fast corner, because about 68 uV of the
@@ -56,7 +56,18 @@ caused it and how it was fixed. Entries that are not fixed say so.
    14 uW of the plan's budget. A sink of 2.9 uA a side to save it took the
    amplify settling at cold to 0.114 %, so the sink stays at 3.2 uA.
 
-2.5 Output stage slewing and the output common mode
+   That OTA was not kept. In the whole converter, with the core extracted,
+   the second conversion of the over-range pair (-0.5 V after +0.6 V) was
+   5.1 LSB off the line at slow and 7.4 LSB at cold (signoff sim runs of
+   adc_convert, 2026-12-21), against 0.06 LSB and less with the first cut.
+   The OTA reset shorts the outputs, but the larger Miller capacitors hold
+   the last output step on the first-stage outputs (note 2.3), and the
+   transfer that follows no longer removes it. A reset of the first-stage
+   outputs needs a control port on the OTA and has not been built. The OTA is
+   the first cut again, so the noise row is unmet: 251.6 uV at typical and
+   272.6 uV at fast (signoff sim runs of noise, 08:26 UTC).
+
+2.5 Output stage slewing with 2.8 pF (not kept)
    With Cc doubled and the first output sink (2.3 uA a side), a full-scale
    transfer at slow swung the output common mode by 150 mV, the falling
    output slewed on the sink alone, and the stored residue was 0.047 % off at
@@ -65,7 +76,7 @@ caused it and how it was fixed. Entries that are not fixed say so.
    schematic. A 27 kohm resistor, placed for the new second pole, lost 28
    degrees and was dropped.
 
-2.6 Centre of the output common mode
+2.6 Centre of the output common mode with 2.8 pF (not kept)
    The CMFB input device sets where the SC loop holds the output common
    mode. Sized on the static operating point (3.6 um, within 2 mV of VCM at
    every corner), the clocked converter settled about 9 mV below VCM at

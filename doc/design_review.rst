@@ -151,9 +151,10 @@ listed in the following table.
        so at 85 C leakage railed the OTA and the figure was switch kT/C
        alone. Biased at its working point the first cut gave 246 to 274 uV.
      - serious
-     - Noiseless 100 Mohm DC paths on the summing nodes and VCMFB, no figure
-       from a point more than 30 mV from VCM, and Miller capacitors of
-       2.8 pF with the tail current scaled to keep the crossover.
+     - Noiseless 100 Mohm DC paths on the summing nodes and VCMFB, and no
+       figure from a point more than 30 mV from VCM. Miller capacitors of
+       2.8 pF met the row but carried over-range memory into the next
+       conversion, so the first cut stays and the row is open.
      - The noise row at every corner at 85 C, and tests/test_noise.py, in
        which outputs at 0 V give no figure.
    * - R14
