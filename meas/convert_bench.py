@@ -14,10 +14,14 @@ start inside full scale.
 """
 import os
 import sys
+import threading
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from calib import CalibrationError  # noqa: E402
 from meas import MeasurementError, convert, margin, spice, startup  # noqa: E402
+from model import agreement, blocks, model_sndr  # noqa: E402
+from model.run_model import ModelError  # noqa: E402
 
 DECK = os.path.join("benches", "adc_convert.sp")
 PARTS = {
@@ -94,10 +98,38 @@ def power_up(vectors, values, records, period=PERIOD, clock_delay=CLOCK_DELAY):
     return startup.settling_time(vectors, period, clock_delay) * 1e6
 
 
+# ----------------------------------------------------------------------------
+# Model at the same corner
+# ----------------------------------------------------------------------------
+def model_blocks(header, netlist, folder, supply, found):
+    """Block simulations for the model, run beside the parts; the result lands in found."""
+    try:
+        found["blocks"] = blocks.simulate(header, netlist, os.path.join(folder, "blocks"), supply)
+    except Exception as error:  # handed to the main thread, which stops the bench with it
+        found["error"] = MeasurementError(f"the model's block simulations failed: {error}")
+
+
+def model_difference(parameters, records, nominal, seed, folder):
+    """Largest model-transistor word difference in LSB over the DC inputs inside full scale.
+
+    Both word sets are rebuilt with the weights that the calibration finds on
+    the model's own tone record, and the model converts the inputs that the
+    transistors sampled.
+    """
+    inside = [index for index, value in enumerate(nominal) if abs(value) <= convert.FULL_SCALE_V + 1e-9]
+    inputs_v = [records[index]["input"] * convert.FULL_SCALE_V for index in inside]
+    words = agreement.model_words(parameters, inputs_v, seed, os.path.join(folder, "model"))
+    transistors = [records[index]["decisions"] for index in inside]
+    return agreement.largest_difference(words.decisions, transistors, words.weights)
+
+
 def main():
     corner = spice.command_environment("convert_bench.py", words=("CORNER",))
     folder, header, netlist, supply = corner["folder"], corner["header"], corner["netlist"], corner["vdd"]
     parts = PARTS["typ" if corner["corner"] == "typ" else "other"]
+    model = {}
+    beside = threading.Thread(target=model_blocks, args=(header, netlist, folder, supply, model))
+    beside.start()
     try:
         places, cpu = run_parts(folder, parts, header, netlist, os.getcwd())
         found = [convert.conversions(convert.read_wrdata(os.path.join(place, "convert.dat")), PERIOD, supply)
@@ -109,7 +141,13 @@ def main():
         records, nominal = combine(found, parts)
         results, records, words, errors = convert.figures(records, nominal, settle=0)
         worst, signal = margin.smallest_margin(*margin.read_edges(os.path.join(places[0], "edges.txt")))
-    except MeasurementError as error:
+        beside.join()
+        if "error" in model:
+            raise model["error"]
+        seed = model_sndr.seed_base(os.environ.get("SIGNOFF_SEED", ""))
+        difference = model_difference(model["blocks"].parameters, records, nominal, seed, folder)
+    except (MeasurementError, ModelError, CalibrationError, model_sndr.BenchError) as error:
+        beside.join()
         raise SystemExit(f"convert_bench.py: {error}") from None
     for index, record in enumerate(records):
         bits = "".join("1" if decision > 0 else "0" for decision in record["decisions"])
@@ -120,6 +158,11 @@ def main():
     print("note: CPU time of each part: " + ", ".join(f"{value:.0f} s" for value in cpu))
     results["ctrl_margin_ns"] = worst * 1e9
     results["settle_us"] = max(settle)
+    results["model_diff_lsb"] = difference
+    print("note: model_diff_lsb compares the model at this corner, with parameters from its own block "
+          "simulations, against the transistors on the DC inputs inside full scale")
+    print("note: CPU time of the model's block simulations: " +
+          ", ".join(f"{name} {value:.0f} s" for name, value in model["blocks"].cpu.items()))
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
