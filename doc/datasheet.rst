@@ -308,9 +308,10 @@ Total                                19.2         no figure       limit 40, stre
 The OTA figure is the supply current that ota_loop prints in its transfer
 configuration, 8.76 uA with the extracted core, less the 1.0 uA of IBIAS,
 at 1.2 V. The OTA is the first cut, with Miller capacitors of 1.22 pF. A
-version with 2.8 pF and the tail current scaled (14.3 uW) met the noise row
-but carried 5 to 7 LSB of memory from an over-range conversion into the
-next one at slow and cold, so it was not kept (design notes, section 2.4).
+version with 2.8 pF and the tail current scaled (14.3 uW) met the noise row.
+It was taken out when over-range memory appeared in the whole converter,
+which the CI run then showed with the first cut as well (design notes,
+sections 2.4 and 5.10).
 The CMFB draws no static current. The reference figure comes from the first
 cut, whose logic had no weighted sum yet, and no run since has measured the
 supply power of the whole macro. The power bench still simulates the
@@ -336,8 +337,7 @@ The noise row is not met: 251.6 uV at typical and 272.6 uV at the fast
 corner against the specification's 250 uV, while slow and cold give
 237.7 uV. The plan's fix, Miller capacitors of about 2.4 pF, was built with
 2.8 pF and gave 245.0 uV at the fast corner with the extracted core, but it
-is not in use for the reason given above. The row stands in the pending
-list.
+is not in use, as said above. The row stands in the pending list.
 
 8 Logic
 -------
@@ -414,51 +414,30 @@ the weight registers take about a third of its cell area.
 -----------------
 
 The entries of the pending list (signoff/pending) at this revision are given
-in the following table, each with its state as far as the runs above show.
-Several entries describe parts that have since been built, and they stand
-until the list is brought up to date.
+in the following table.
 
-================  =======================================  ============================================
-Entry             The list says                            State
-================  =======================================  ============================================
-sndr              model_sndr does not exist                built, 65.5 dB at typ, other corners not run
-agreement         adc_convert prints no model_diff_lsb     no figure in the runs of section 4
-five flow rows    the flow of the logic is not built       built, every slack positive (section 4)
-loop_model        the model and its benches are not built  built (model_sndr)
-mdac_core_layout  the core layout is not built             drawn, signoff/mdac.toml passes
-layout_fault      the layout fault is not built            built, it fails LVS as required
-corner_crossings  the crossings have not been run          run once, every row met
-datasheet         the datasheet is not written             this document, with a provisional table
-ci_budget         CI is over its time budget               open
-================  =======================================  ============================================
-
-The five flow rows are the setup and hold slacks at the slow and fast
-corners and the route violations. The corner crossings are recorded in
-`Corner crossings <crossings.rst>`_. The CI budget is the open item of the
-list. The CI run recorded at commit 38bed1d took 45 minutes and 316
-CPU-minutes on 8 cores against 30 minutes and 220 CPU-minutes, and at that
-rate it would need about 158 minutes on 2 cores, over the 120 minutes
-allowed. A conversion of the whole converter still costs about 7 CPU-minutes
-at reltol = 1e-4, because the tolerance levers stopped the simulator at some
-corner and the clock generator of the project's own gates is not in use
-(`Design notes <design_notes.rst>`_, sections 4.5 and 3.3).
+==================  ==========================================================================
+Entry               State
+==================  ==========================================================================
+noise               251.6 uV at typical and 272.6 uV at fast against 250 uV, with the first-cut
+                    OTA (section 7 and design notes, section 2.4)
+power_weighted_sum  the power row counts the control logic alone, because the digital top with
+                    the weighted sum does not fit the power bench's budget on transistors
+                    (design notes, section 5.9)
+ci_budget           the CI run is over its time budget (section 4 of the README)
+==================  ==========================================================================
 
 The following also stand open:
 
-- Every row that reads "no figure" in section 4 waits for a whole run of
-  signoff/legato.toml. These include the whole converter on transistors
-  (function, residue range, start-up, control margin, agreement and power),
-  the gain, settling and mismatch rows on the extracted core, the comparator
-  offset and the switch rows.
-- The settling error of the extracted core with the comparator as load is
-  0.053 % at typical against the specification's 0.05 %, while the schematic
-  core keeps 0.012 %. The cause is not traced (design notes, section 5.8).
-- The supply power of the weighted sum on kit cells is not simulated, so
-  the power row will count the control logic alone (design notes, section
-  5.9).
+- With the drawn core simulated as extracted, an over-range conversion
+  leaves 5.6 LSB of memory in the next one at slow, whichever OTA is used
+  (design notes, section 5.10).
 - The Miller capacitors carry about 0.1 LSB of memory from one operation to
-  the next (design notes, section 2.3).
+  the next through the first-stage outputs (design notes, section 2.3).
+- The settling error of the extracted core grew against the schematic's
+  (design notes, section 5.8). With the first-cut OTA it stays within the
+  limit.
 - The cause of the stop of adc_convert at the fast corner (`design review
   <design_review.rst>`_, R18) was not traced.
-- The noise estimate meets its limit by 5.0 uV at the fast corner, and every
-  term of the noise budget is exceeded.
+- The corner crossings were run with the 2.8 pF OTA and have not been
+  repeated with the OTA in use (`Corner crossings <crossings.rst>`_).

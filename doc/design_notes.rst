@@ -56,16 +56,16 @@ caused it and how it was fixed. Entries that are not fixed say so.
    14 uW of the plan's budget. A sink of 2.9 uA a side to save it took the
    amplify settling at cold to 0.114 %, so the sink stays at 3.2 uA.
 
-   That OTA was not kept. In the whole converter, with the core extracted,
-   the second conversion of the over-range pair (-0.5 V after +0.6 V) was
-   5.1 LSB off the line at slow and 7.4 LSB at cold (signoff sim runs of
-   adc_convert, 2026-12-21), against 0.06 LSB and less with the first cut.
-   The OTA reset shorts the outputs, but the larger Miller capacitors hold
-   the last output step on the first-stage outputs (note 2.3), and the
-   transfer that follows no longer removes it. A reset of the first-stage
-   outputs needs a control port on the OTA and has not been built. The OTA is
-   the first cut again, so the noise row is unmet: 251.6 uV at typical and
-   272.6 uV at fast (signoff sim runs of noise, 08:26 UTC).
+   That OTA was taken out again when, in the whole converter with the core
+   extracted, the second conversion of the over-range pair (-0.5 V after
+   +0.6 V) was 5.1 LSB off the line at slow and 7.4 LSB at cold (signoff sim
+   runs of adc_convert, 2026-12-21), and the larger Miller capacitors were
+   suspected (note 2.3). The CI run of commit aefea82 then gave the same
+   5.09 LSB at slow, with the same decisions, on the first-cut OTA, so the
+   memory comes from the drawn core and not from the Miller capacitors
+   (note 5.10). The first cut stayed in place for that CI run, and the noise
+   row is open with it: 251.6 uV at typical and 272.6 uV at fast (signoff
+   sim runs of noise, 08:26 UTC).
 
 2.5 Output stage slewing with 2.8 pF (not kept)
    With Cc doubled and the first output sink (2.3 uA a side), a full-scale
@@ -310,4 +310,14 @@ caused it and how it was fixed. Entries that are not fixed say so.
    and then stopped with a timestep too small at a PH2 edge, so one
    conversion would take about 43 CPU minutes against the 25 of the bench.
    adc_power therefore still simulates the control logic alone.
+
+5.10 Over-range memory on the extracted core (open)
+   With the capacitor array, CMFB and OTA simulated as extracted, the
+   -0.5 V conversion that follows +0.6 V differs from the first -0.5 V
+   conversion by 5.6 LSB at slow (CI run of commit aefea82), where the
+   schematic gave 0.06 LSB or less (CI run of commit 38bed1d). Two OTAs of
+   different Miller capacitors gave the same decisions to 0.01 LSB, so the
+   cause lies in the drawn array or CMFB. Coupling capacitance between the
+   plates of arrays A and B, which the schematic does not have, is the first
+   suspect. It was not traced in the time left.
 

@@ -153,8 +153,8 @@ listed in the following table.
      - serious
      - Noiseless 100 Mohm DC paths on the summing nodes and VCMFB, and no
        figure from a point more than 30 mV from VCM. Miller capacitors of
-       2.8 pF met the row but carried over-range memory into the next
-       conversion, so the first cut stays and the row is open.
+       2.8 pF met the row but are not in use (design notes, section 2.4),
+       so the row is open.
      - The noise row at every corner at 85 C, and tests/test_noise.py, in
        which outputs at 0 V give no figure.
    * - R14
