@@ -321,3 +321,14 @@ caused it and how it was fixed. Entries that are not fixed say so.
    plates of arrays A and B, which the schematic does not have, is the first
    suspect. It was not traced in the time left.
 
+5.11 Miller capacitors of the OTA layout over a short resistor
+   The layout script hung each Miller capacitor under the far end of its
+   nulling resistor and stepped the resistors by their own length. With the
+   planted nulling-resistor fault (7.8 um for 78 um) the two capacitors then
+   overlapped, OUTP and OUTN were shorted and the drawn OTA could not be
+   extracted, so the CI run of commit aefea82 did not count the fault as
+   caught. The step is now never less than a capacitor's width. The drawn
+   OTA keeps its geometry (DRC and LVS pass, same area), and the patched OTA
+   extracts and gives 30.9 degrees at typ (signoff sim of ota_loop on a
+   patched copy, 2026-12-21).
+

@@ -369,7 +369,11 @@ run_drawing {
         set far_end($name) [expr {$x + $end}]
         set near_net($name) $near
         set far_net($name) $far
-        set x [expr {$x + $top + $resistor_gap}]
+
+        # the capacitor under each resistor is wider than a short resistor,
+        # so the pitch never lets two capacitors overlap
+        set cap_side [size [lindex $pair 1] w]
+        set x [expr {$x + max($top + $resistor_gap, $cap_side + 2 * $plate_margin + $resistor_gap - $top)}]
         lappend placed $name
 
         centred m2 $near_x($name) $resistor_y $head_pad $head_pad
