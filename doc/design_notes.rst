@@ -317,9 +317,15 @@ caused it and how it was fixed. Entries that are not fixed say so.
    conversion by 5.6 LSB at slow (CI run of commit aefea82), where the
    schematic gave 0.06 LSB or less (CI run of commit 38bed1d). Two OTAs of
    different Miller capacitors gave the same decisions to 0.01 LSB, so the
-   cause lies in the drawn array or CMFB. Coupling capacitance between the
-   plates of arrays A and B, which the schematic does not have, is the first
-   suspect. It was not traced in the time left.
+   cause lies in the drawn array or CMFB. It was not traced in the time
+   left, but the extracted array shows two leads. Its plates couple to a
+   node named untied_substrate (57 fF from VSS, 10 to 15 fF from each plate),
+   because the cell has no substrate tap, so every plate couples to every
+   other through a floating node. The top plates of arrays A and B also
+   couple directly (TAP to TBP 24.6 fF, TAN to TBN 25.2 fF, and across the
+   sides TAN to TBP 21.2 fF), so a floating top plate picks up the other
+   array's moves. A substrate tap tied to VSS and a shield between the arrays'
+   top-plate routes are the first things to try.
 
 5.11 Miller capacitors of the OTA layout over a short resistor
    The layout script hung each Miller capacitor under the far end of its
