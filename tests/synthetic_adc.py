@@ -21,6 +21,17 @@ import numpy as np
 DECISIONS = 12
 SWING = 1.1
 
+# loop model parameters of an ideal converter, full-scale units
+MODEL_GAIN = 1.85
+MODEL_REFERENCE = 1.03
+MODEL_IDEAL = {
+    "gain_a": MODEL_GAIN, "gain_b": MODEL_GAIN,
+    "ref_step_a": (MODEL_GAIN - 1) * MODEL_REFERENCE, "ref_step_b": (MODEL_GAIN - 1) * MODEL_REFERENCE,
+    "offset_a": 0.0, "offset_b": 0.0,
+    "transfer_gain": 1.0, "transfer_offset": 0.0, "transfer_noise": 0.0,
+    "stage_noise": 0.0, "sample_noise": 0.0, "comp_offset": 0.0, "comp_noise": 0.0,
+}
+
 # noise sigmas, of full scale
 SAMPLE_NOISE = 3.5e-4
 RESIDUE_NOISE = 3.6e-4

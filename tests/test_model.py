@@ -11,19 +11,15 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import synthetic_adc  # noqa: E402
 from model import logic_bench, run_model  # noqa: E402
 from model.run_model import ModelError  # noqa: E402
 
 GAIN = 1.85
 REFERENCE = 1.03
-IDEAL = {
-    "gain_a": GAIN, "gain_b": GAIN,
-    "ref_step_a": (GAIN - 1) * REFERENCE, "ref_step_b": (GAIN - 1) * REFERENCE,
-    "offset_a": 0.0, "offset_b": 0.0,
-    "transfer_gain": 1.0, "transfer_offset": 0.0, "transfer_noise": 0.0,
-    "stage_noise": 0.0, "sample_noise": 0.0, "comp_offset": 0.0, "comp_noise": 0.0,
-}
+IDEAL = synthetic_adc.MODEL_IDEAL
 # unequal arrays, so a swap of A and B shows
 SKEWED = dict(IDEAL, gain_a=1.82, gain_b=1.88, ref_step_a=0.85, ref_step_b=0.90,
               offset_a=0.011, offset_b=-0.007, transfer_gain=0.99, transfer_offset=0.01,

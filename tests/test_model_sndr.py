@@ -27,13 +27,7 @@ FULL_SCALE = 0.5
 
 GAIN = 1.85
 REFERENCE = 1.03
-IDEAL = {
-    "gain_a": GAIN, "gain_b": GAIN,
-    "ref_step_a": (GAIN - 1) * REFERENCE, "ref_step_b": (GAIN - 1) * REFERENCE,
-    "offset_a": 0.0, "offset_b": 0.0,
-    "transfer_gain": 1.0, "transfer_offset": 0.0, "transfer_noise": 0.0,
-    "stage_noise": 0.0, "sample_noise": 0.0, "comp_offset": 0.0, "comp_noise": 0.0,
-}
+IDEAL = synthetic_adc.MODEL_IDEAL
 IDEAL_WEIGHTS = np.array([1 / GAIN ** k for k in range(12)])
 
 MODEL_SEED = 4242
