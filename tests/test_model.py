@@ -17,8 +17,6 @@ import synthetic_adc  # noqa: E402
 from model import logic_bench, run_model  # noqa: E402
 from model.run_model import ModelError  # noqa: E402
 
-GAIN = 1.85
-REFERENCE = 1.03
 IDEAL = synthetic_adc.MODEL_IDEAL
 # unequal arrays, so a swap of A and B shows
 SKEWED = dict(IDEAL, gain_a=1.82, gain_b=1.88, ref_step_a=0.85, ref_step_b=0.90,
