@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from calib import engine
+from calib import CalibrationError, engine
 from meas import convert
 from model import model_sndr, run_model
 from model.run_model import ModelError
@@ -98,7 +98,9 @@ def model_words(parameters, inputs_v, seed, work):
     image = run_model.compile_bench(os.path.join(work, "image"))
     record = os.path.join(work, "record")
     os.makedirs(record, exist_ok=True)
-    _, weights = model_sndr.tone_weights(image, record, parameters, RATIO, TONE, seed)
+    _, weights, refusal = model_sndr.tone_weights(image, record, parameters, RATIO, TONE, seed)
+    if refusal:
+        raise CalibrationError(refusal)
     decisions, _ = run_model.run_bench(image, record, parameters, inputs / convert.FULL_SCALE_V,
                                        model_sndr.record_seed(seed, DC_RECORD))
     return ModelWords(weights, decisions, words_lsb(decisions, weights))

@@ -38,6 +38,11 @@ NAMES = {0.5: "sndr_{tone}_db", 0.9: "sndr_wide_{tone}_db"}
 LOWEST = {0.5: "sndr_db", 0.9: "sndr_wide_db"}
 WEIGHTS_FROM = (0.5, "edge")
 
+# The weighted sum's reset weights, 2^15 / G^(i-1) rounded, stay in place
+# when the calibration refuses a record.
+RESET_GAIN = 1.85
+WEIGHT_FRACTION_BITS = 15
+
 NOISE_NOTE = ("note: the noise figures (transfer_noise, stage_noise, comp_noise) are estimates from .noise, "
               "and every SNDR and weight comes from the loop model")
 
@@ -95,21 +100,34 @@ def record_seed(base, name):
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
+def reset_weights(count=engine.DECISIONS, gain=RESET_GAIN, bits=WEIGHT_FRACTION_BITS):
+    """The weighted sum's weights after reset, in units of a1."""
+    scale = 2 ** bits
+    return np.array([round(scale / gain ** index) / scale for index in range(count)])
+
+
 def tone_weights(image, work, parameters, ratio, name, base, samples=SAMPLES):
-    """Decisions of the model on a named tone and their blind weights."""
+    """Decisions of the model on a named tone, their weights, and why the calibration refused them."""
     frequency, phase = TONES[ratio][name]
     if not tone_is_placed(frequency, ratio, samples):
         raise BenchError(f"the {record_name(ratio, name)} at {frequency:g} f_s is not placed as required "
                          f"in {samples} samples")
     decisions, _ = run_model.run_bench(image, work, parameters, tone(frequency, phase, samples),
                                        record_seed(base, record_name(ratio, name)))
-    return decisions, engine.calibrate(decisions, ratio)
+    try:
+        return decisions, engine.calibrate(decisions, ratio), ""
+    except CalibrationError as error:
+        return decisions, reset_weights(decisions.shape[1]), str(error)
 
 
 def tone_sndr(image, work, parameters, ratio, name, base, samples=SAMPLES):
-    """Blind weights and in-band SNDR of one tone record."""
-    decisions, weights = tone_weights(image, work, parameters, ratio, name, base, samples)
-    return weights, sndr.sndr_db(engine.reconstruct(decisions, weights), ratio)
+    """Weights, in-band SNDR and refusal of one tone record.
+
+    A record that the calibration refuses is rebuilt with the reset weights,
+    which is what the converter keeps when no weights are written.
+    """
+    decisions, weights, refusal = tone_weights(image, work, parameters, ratio, name, base, samples)
+    return weights, sndr.sndr_db(engine.reconstruct(decisions, weights), ratio), refusal
 
 
 def side_by_side(jobs, lanes=LANES):
@@ -174,7 +192,13 @@ def report(run, results, cpu):
     for name, value in run.figures.items():
         print(f"{name:<22s} = {value:.6g}")
 
-    weights, _ = results[WEIGHTS_FROM]
+    refused = {key: result[2] for key, result in results.items() if result[2]}
+    for (ratio, name), refusal in refused.items():
+        print(f"note: the calibration refused the {record_name(ratio, name)} ({refusal}), "
+              f"so its SNDR is taken with the reset weights")
+    print(f"{'calibration_refused':<22s} = {len(refused)}")
+
+    weights = results[WEIGHTS_FROM][0]
     for index, weight in enumerate(weights, 1):
         print(f"weight_{index:<15d} = {weight:.9g}")
 

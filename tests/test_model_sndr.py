@@ -321,7 +321,8 @@ def ideal_quantisation_db(frequency, phase):
 
 
 def test_ideal_model_reaches_ideal_quantisation(image, tmp_path):
-    weights, found = model_sndr.tone_sndr(image, str(tmp_path), IDEAL, 0.5, "edge", MODEL_SEED)
+    weights, found, refusal = model_sndr.tone_sndr(image, str(tmp_path), IDEAL, 0.5, "edge", MODEL_SEED)
+    assert refusal == ""
     expected = ideal_quantisation_db(*model_sndr.TONES[0.5]["edge"])
     print(f"\nideal model, f_N/f_s = 0.5: {found:.2f} dB, stage equations with true weights {expected:.2f} dB")
     assert 70.0 < expected < 72.5
@@ -335,15 +336,33 @@ def test_transfer_noise_sets_the_sndr(image, tmp_path):
     # signal, so 2e-3 of full scale gives 54.0 dB, and twice as much 48.0 dB.
     sigma = 2e-3
     parameters = dict(IDEAL, transfer_noise=sigma)
-    _, found = model_sndr.tone_sndr(image, str(tmp_path), parameters, 0.5, "edge", MODEL_SEED)
+    _, found, _ = model_sndr.tone_sndr(image, str(tmp_path), parameters, 0.5, "edge", MODEL_SEED)
     expected = 10 * math.log10(0.5 / (sigma ** 2 * 0.5))
     assert found == pytest.approx(expected, abs=0.8)
 
 
-def test_flipped_reference_sign_is_refused(image, tmp_path):
+def test_reset_weights_match_the_weighted_sum():
+    # legato_sum resets a1 to 16'h8000, a2 to 16'h4530 and a12 to 16'h0026
+    weights = model_sndr.reset_weights() * 2 ** 15
+    assert weights[0] == 0x8000 and weights[1] == 0x4530 and weights[11] == 0x0026
+    assert len(weights) == 12
+
+
+def test_flipped_reference_sign_keeps_the_reset_weights(image, tmp_path):
     parameters = dict(IDEAL, ref_step_b=-IDEAL["ref_step_b"])
-    with pytest.raises(CalibrationError):
-        model_sndr.tone_sndr(image, str(tmp_path), parameters, 0.5, "edge", MODEL_SEED, samples=2048)
+    weights, found, refusal = model_sndr.tone_sndr(image, str(tmp_path), parameters, 0.5, "edge", MODEL_SEED,
+                                                   samples=2048)
+    assert refusal != ""
+    assert weights == pytest.approx(model_sndr.reset_weights())
+    assert found < 20.0
+
+
+def test_gain_above_two_keeps_the_reset_weights(image, tmp_path):
+    # an interstage gain of 2.06 leaves no redundancy, as one feedback row typed as sampling units does
+    parameters = dict(IDEAL, gain_a=2.06, gain_b=2.06, ref_step_a=1.06 * 1.03, ref_step_b=1.06 * 1.03)
+    _, found, refusal = model_sndr.tone_sndr(image, str(tmp_path), parameters, 0.5, "edge", MODEL_SEED)
+    assert refusal != ""
+    assert found < 56.0
 
 
 def test_garbled_parameter_is_refused_before_the_run(image, tmp_path):
@@ -355,24 +374,39 @@ def test_garbled_parameter_is_refused_before_the_run(image, tmp_path):
 # ----------------------------------------------------------------------------
 # Bench output and failures
 # ----------------------------------------------------------------------------
-def fake_results():
+def fake_results(refusal=""):
     weights = np.array(IDEAL_WEIGHTS)
-    return {(0.5, "edge"): (weights, 61.0), (0.5, "low"): (weights * 0.9, 63.0),
-            (0.9, "edge"): (weights, 59.5), (0.9, "low"): (weights, 58.5)}
+    return {(0.5, "edge"): (weights, 61.0, ""), (0.5, "low"): (weights * 0.9, 63.0, ""),
+            (0.9, "edge"): (weights, 59.5, ""), (0.9, "low"): (weights, 58.5, refusal)}
+
+
+def printed_figures(lines):
+    figures = dict(line.split(" = ") for line in lines if " = " in line and not line.startswith("note"))
+    return {name.strip(): float(value) for name, value in figures.items()}
 
 
 def test_report_prints_every_figure(capsys):
     run = blocks.Blocks(dict(IDEAL), {"comp_integration_ns": 0.3}, {"gain": 65.0})
     model_sndr.report(run, fake_results(), {"cpu_blocks_s": 90.0, "cpu_model_s": 70.0, "cpu_s": 160.0})
     lines = capsys.readouterr().out.splitlines()
-    figures = dict(line.split(" = ") for line in lines if " = " in line and not line.startswith("note"))
-    figures = {name.strip(): float(value) for name, value in figures.items()}
+    figures = printed_figures(lines)
     assert figures["sndr_db"] == 61.0 and figures["sndr_wide_db"] == 58.5
+    assert figures["calibration_refused"] == 0
+    assert not any("refused" in line for line in lines if line.startswith("note"))
     assert [figures[f"weight_{index}"] for index in range(1, 13)] == pytest.approx(IDEAL_WEIGHTS, rel=1e-7)
     assert all(name in figures for name in run_model.PARAMETERS)
     assert figures["cpu_s"] == 160.0
     assert any(line.startswith("note:") and "estimates from .noise" in line and "loop model" in line
                for line in lines)
+
+
+def test_report_names_a_refused_record(capsys):
+    run = blocks.Blocks(dict(IDEAL), {}, {})
+    model_sndr.report(run, fake_results("weight ratio a12/a11 is 0.7800, outside 0.30 to 0.65"), {"cpu_s": 1.0})
+    lines = capsys.readouterr().out.splitlines()
+    assert printed_figures(lines)["calibration_refused"] == 1
+    notes = [line for line in lines if line.startswith("note") and "refused" in line]
+    assert len(notes) == 1 and "f_N/f_s = 0.9" in notes[0] and "a12/a11" in notes[0]
 
 
 def test_bench_needs_the_signoff_environment():
@@ -403,7 +437,7 @@ def test_failed_simulation_stops_the_bench(monkeypatch, tmp_path, capsys):
     assert "sndr_db" not in capsys.readouterr().out
 
 
-def test_refused_calibration_stops_the_bench(monkeypatch, tmp_path, capsys):
+def test_calibration_error_stops_the_bench(monkeypatch, tmp_path, capsys):
     signoff_environment(monkeypatch, tmp_path)
 
     def refused(*arguments):
@@ -478,6 +512,14 @@ def test_model_words_on_dc_inputs(tmp_path):
     assert found.weights[0] == 1.0 and found.decisions.shape == (5, 12)
     assert found.words_lsb == pytest.approx(expected, abs=1.0)
     assert agreement.largest_difference(found.decisions, found.decisions, found.weights) == 0.0
+
+
+def test_agreement_needs_weights_from_the_calibration(monkeypatch, tmp_path):
+    refusal = "weight ratio a12/a11 is 0.7800, outside 0.30 to 0.65"
+    monkeypatch.setattr(model_sndr, "tone_weights",
+                        lambda *arguments: (None, model_sndr.reset_weights(), refusal))
+    with pytest.raises(CalibrationError, match="a12/a11"):
+        agreement.model_words(IDEAL, [0.1, 0.2], MODEL_SEED, str(tmp_path))
 
 
 @pytest.mark.parametrize("inputs_v", [[], [0.1, float("nan")], [[0.1, 0.2]], ["half"]])
