@@ -52,7 +52,8 @@ if edges > 0
     end
   end
 
-  foreach mode rst_p2 atrk_p2 atop_p2 asmp_p2 afb_p2 asum_p2 aref_p2 bsmp_p2 bfb_p2 bsum_p2 bref_p2 rst_p1 atrk_p1 atop_p1 asmp_p1 afb_p1 asum_p1 aref_p1 bfb_p1 bsum_p1 bref_p1 alat_p1 blat_p1
+  * bfb_p2 is set in every phi2, so it has no edge to time.
+  foreach mode rst_p2 atrk_p2 atop_p2 asmp_p2 afb_p2 asum_p2 aref_p2 bsmp_p2 bsum_p2 bref_p2 rst_p1 atrk_p1 atop_p1 asmp_p1 afb_p1 asum_p1 aref_p1 bfb_p1 bsum_p1 bref_p1 alat_p1 blat_p1
     let edge_s = 1
     meas tran edge_s when v($mode)=$&half rise=1 td=$&twindow
     echo "edge $mode rise $&edge_s" >> edges.txt

@@ -89,7 +89,8 @@ Cycle      φ1                                                   φ2
 1          A holds x0, the comparator decides y1 = sgn(x0)      B amplifies x1 = G x0 - (G-1) y1 VREF, A samples
 2 to 11    the array that amplified holds x(k-1), the           the other array amplifies x(k), its partner
            comparator decides y(k)                              samples (A amplifies in even cycles)
-12         B holds x11, the comparator decides y12              A tracks the next input, the OTA is reset
+12         B holds x11, the comparator decides y12              A tracks the next input, the OTA is reset, B
+                                                                samples the reset output
 =========  ===================================================  ===================================================
 
 The input is sampled on the bottom plates at the end of φ1 of cycle 0,
@@ -97,7 +98,11 @@ after about 3.8 us of tracking. Each top-plate switch opens on an early
 phase a few ns before its bottom-plate switch. The OTA is reset to a zero
 differential output from the start of φ2 in cycle 12 to the end of φ1 in
 cycle 0, so an over-range input leaves no memory in the next conversion.
-Outside the reset the OTA is open-loop only in the non-overlap gaps.
+B samples the reset output in φ2 of cycle 12, so it also starts the next
+conversion empty. Its top plates then move by the same amount in every
+conversion when B first samples in cycle 0, and the charge that they couple
+into A's input sample does not depend on the last residue. Outside the reset
+the OTA is open-loop only in the non-overlap gaps.
 
 Every switch opens or closes on a phase edge of the clock generator. The
 logic outputs that qualify φ2 switches are registered on the rising edge of
@@ -222,6 +227,14 @@ with P11 the product of the eleven stage gains, so it estimates the last
 residue rather than a reference step, and a12/a11 falls to 0.449 to 0.456
 with the true weights. For the ideal loop (G = 1.85, VREF = 1.03 FS) on the
 model's band-edge tone the ratio is 0.454.
+
+A refused record leaves the weight registers at their reset values, because
+the engine then writes nothing. model_sndr measures such a record with the
+reset weights, as the converter would deliver it, and counts it in
+calibration_refused, which a project row holds at zero. With an interstage
+gain of 2.06 (the planted fault cap_unit_count_model) every record is
+refused and the reset weights give 26.6 dB at typ (signoff sim of
+model_sndr on a patched copy, 2026-12-21).
 
 The tests of the engine (tests/test_calib.py, run by ``make test``) draw
 synthetic converters with gains between 1.80 and 1.90 and comparator offsets

@@ -311,21 +311,32 @@ caused it and how it was fixed. Entries that are not fixed say so.
    conversion would take about 43 CPU minutes against the 25 of the bench.
    adc_power therefore still simulates the control logic alone.
 
-5.10 Over-range memory on the extracted core (open)
+5.10 Over-range memory on the extracted core
    With the capacitor array, CMFB and OTA simulated as extracted, the
-   -0.5 V conversion that follows +0.6 V differs from the first -0.5 V
-   conversion by 5.6 LSB at slow (CI run of commit aefea82), where the
-   schematic gave 0.06 LSB or less (CI run of commit 38bed1d). Two OTAs of
-   different Miller capacitors gave the same decisions to 0.01 LSB, so the
-   cause lies in the drawn array or CMFB. It was not traced in the time
-   left, but the extracted array shows two leads. Its plates couple to a
-   node named untied_substrate (57 fF from VSS, 10 to 15 fF from each plate),
-   because the cell has no substrate tap, so every plate couples to every
-   other through a floating node. The top plates of arrays A and B also
-   couple directly (TAP to TBP 24.6 fF, TAN to TBN 25.2 fF, and across the
-   sides TAN to TBP 21.2 fF), so a floating top plate picks up the other
-   array's moves. A substrate tap tied to VSS and a shield between the arrays'
-   top-plate routes are the first things to try.
+   -0.5 V conversion that follows +0.6 V differed from the first -0.5 V
+   conversion by 5.1 to 9.0 LSB (CI run of commit aefea82), where the
+   schematic gave 0.21 LSB or less (CI run of commit 38bed1d). Two OTAs of
+   different Miller capacitors gave the same decisions, and the other
+   conversions were 1.0 to 1.7 LSB off the line at typ.
+
+   The cause was the schedule together with the drawn array. B was left
+   floating from the end of its last hold, in cycle 12, until it first
+   sampled in cycle 0, with its top plates where the OTA's summing nodes had
+   been. After an over-range conversion the OTA was railed then, so the
+   summing nodes were far apart. When B then sampled, its top plates jumped
+   to VCM while A held the new input sample, and the drawn array coupled
+   that jump into A's top plates (TAP to TBP 24.6 fF, TAN to TBN 25.2 fF,
+   TAN to TBP 21.2 fF). The substrate node of the extracted array is tied
+   to ground in its netlist, so it was not a cause.
+
+   Two fixes went in. B now samples the reset OTA output in phi2 of cycle
+   12, so it enters every conversion empty and its top plates make the
+   same move in every conversion. With the first-cut OTA and the unshielded
+   array, the two -0.5 V conversions then gave the same decisions, and the
+   word error at typ fell to 0.33 LSB (signoff sim of adc_convert,
+   2026-12-21). The array also has grounded walls between its columns and
+   shields between its top-plate buses, which take every coupling between
+   a top plate of A and one of B to 0.03 fF or less.
 
 5.11 Miller capacitors of the OTA layout over a short resistor
    The layout script hung each Miller capacitor under the far end of its

@@ -72,7 +72,7 @@ module legato_ctrl (
 
   // Reset values equal the phi2 modes of cycle 12 and the phi1 modes of
   // cycle 0, so the converter idles tracking the input with the OTA reset.
-  localparam phi2_modes_t Phi2Idle = 11'b1_1_1_0_0_0_0_0_0_0_0;
+  localparam phi2_modes_t Phi2Idle = 11'b1_1_1_0_0_0_0_1_1_0_0;
   localparam phi1_modes_t Phi1Idle = 12'b1_1_1_0_0_0_0_0_0_0_0_0;
 
   // --------------------------------------------------------------------------
@@ -132,6 +132,10 @@ module legato_ctrl (
   phi1_modes_t phi1_d, phi1_q;
 
   // phi2 modes of cycle_d: rst atrk atop asmp afb asum aref bsmp bfb bsum bref
+  // In cycle 12 B samples the reset OTA output, so it enters the next
+  // conversion empty: a B left floating with the last residue would move its
+  // top plate when it samples in cycle 0 and couple that move into A's input
+  // sample.
   always_comb begin
     unique case (cycle_d)
       4'd0:                 phi2_d = 11'b0_0_0_1_1_1_0_1_1_0_0;
@@ -139,7 +143,7 @@ module legato_ctrl (
       4'd7, 4'd9, 4'd11:    phi2_d = 11'b0_0_1_1_1_0_0_0_1_1_1;
       4'd2, 4'd4, 4'd6,
       4'd8, 4'd10:          phi2_d = 11'b0_0_0_0_1_1_1_1_1_0_0;
-      LastCycle:            phi2_d = 11'b1_1_1_0_0_0_0_0_0_0_0;
+      LastCycle:            phi2_d = 11'b1_1_1_0_0_0_0_1_1_0_0;
       default:              phi2_d = Phi2Idle;
     endcase
   end

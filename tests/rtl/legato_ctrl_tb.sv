@@ -46,8 +46,8 @@ module legato_ctrl_tb;
     phi2_mask[4]  = C0 | Odd | Even;  phi2_name[4]  = "afb_p2";
     phi2_mask[5]  = C0 | Even;        phi2_name[5]  = "asum_p2";
     phi2_mask[6]  = Even;             phi2_name[6]  = "aref_p2";
-    phi2_mask[7]  = C0 | Even;        phi2_name[7]  = "bsmp_p2";
-    phi2_mask[8]  = C0 | Odd | Even;  phi2_name[8]  = "bfb_p2";
+    phi2_mask[7]  = C0 | Even | C12;  phi2_name[7]  = "bsmp_p2";
+    phi2_mask[8]  = C0 | Odd | Even | C12; phi2_name[8]  = "bfb_p2";
     phi2_mask[9]  = Odd;              phi2_name[9]  = "bsum_p2";
     phi2_mask[10] = Odd;              phi2_name[10] = "bref_p2";
 
