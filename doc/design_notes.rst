@@ -42,7 +42,7 @@ caused it and how it was fixed. Entries that are not fixed say so.
    gives its normal and long-phase operations the same history for this
    reason.
 
-2.4 Miller capacitors for the noise row (open)
+2.4 Miller capacitors for the noise row
    With DC paths on the summing nodes and VCMFB, the first cut (1.22 pF)
    gave 246 to 274 uV at 85 C. Doubling Cc to 2.2 pF with the tail current
    scaled still gave 259.5 uV at the fast corner, because about 68 uV of the
@@ -56,18 +56,14 @@ caused it and how it was fixed. Entries that are not fixed say so.
    14 uW of the plan's budget. A sink of 2.9 uA a side to save it took the
    amplify settling at cold to 0.114 %, so the sink stays at 3.2 uA.
 
-   That OTA was taken out again when, in the whole converter with the core
-   extracted, the second conversion of the over-range pair (-0.5 V after
-   +0.6 V) was 5.1 LSB off the line at slow and 7.4 LSB at cold (signoff sim
-   runs of adc_convert, 2026-12-21), and the larger Miller capacitors were
-   suspected (note 2.3). The CI run of commit aefea82 then gave the same
-   5.09 LSB at slow, with the same decisions, on the first-cut OTA, so the
-   memory comes from the drawn core and not from the Miller capacitors
-   (note 5.10). The first cut stayed in place for that CI run, and the noise
-   row is open with it: 251.6 uV at typical and 272.6 uV at fast (signoff
-   sim runs of noise, 08:26 UTC).
+   That OTA was taken out once, when over-range memory appeared in the
+   whole converter with the core extracted, and put back when the memory
+   was traced to the schedule and the drawn array (note 5.10). With the
+   shielded array it gives 211.5 to 244.9 uV, settling within 0.026 % and
+   90 degrees or more at the four corners (signoff sim runs of noise,
+   mdac_settle and ota_loop, 2026-12-21).
 
-2.5 Output stage slewing with 2.8 pF (not kept)
+2.5 Output stage slewing with 2.8 pF
    With Cc doubled and the first output sink (2.3 uA a side), a full-scale
    transfer at slow swung the output common mode by 150 mV, the falling
    output slewed on the sink alone, and the stored residue was 0.047 % off at
@@ -76,7 +72,7 @@ caused it and how it was fixed. Entries that are not fixed say so.
    schematic. A 27 kohm resistor, placed for the new second pole, lost 28
    degrees and was dropped.
 
-2.6 Centre of the output common mode with 2.8 pF (not kept)
+2.6 Centre of the output common mode with 2.8 pF
    The CMFB input device sets where the SC loop holds the output common
    mode. Sized on the static operating point (3.6 um, within 2 mV of VCM at
    every corner), the clocked converter settled about 9 mV below VCM at
@@ -290,17 +286,16 @@ caused it and how it was fixed. Entries that are not fixed say so.
    input, whose time constant is a few ps. The logic deck uses trapezoidal
    integration.
 
-5.8 Settling of the extracted core with the comparator as load (open)
+5.8 Settling of the extracted core with the comparator as load
    With the comparator deciding in every phi1 in place of 20 fF, the
    schematic MDAC keeps its stored residue within 0.012 % at typical. The
    extracted core gives 0.045 % with 20 fF and 0.053 % with the comparator at
    typical, against 0.05 %, while slow, cold and fast stay at 0.044 % or less
-   (signoff sim runs of mdac_settle, 2026-12-21). The difference between the
-   drawn and the schematic core is not traced. Two suspects have not been
-   tried: coupling between the drawn array's plates, which the schematic
-   does not have, and the drawn OTA's unequal output wiring (49.6 fF on OUTP
-   against 43.8 fF on OUTN), which turns the comparator's common-mode kick
-   into a differential error.
+   (signoff sim runs of mdac_settle, 2026-12-21, OTA of note 2.4). The
+   stored residue picked up the moves of the other array's top plates
+   through the drawn array's couplings (note 5.10). With the shielded array
+   the same OTA gives 0.010 to 0.026 % at the four corners (signoff sim runs
+   of mdac_settle, 2026-12-21).
 
 5.9 Supply power of the weighted sum on kit cells (open)
    The digital top with the weighted sum is 933 kit cells with 282

@@ -25,7 +25,7 @@ CONVERSIONS = 2
 # operating point limits
 COMMON_MODE_V = 30e-3
 SUM_DIFFERENCE_V = 10e-3
-CURRENT_RATIO = (6.0, 12.0)
+CURRENT_RATIO = (9.0, 17.0)
 
 
 # ----------------------------------------------------------------------------

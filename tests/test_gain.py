@@ -86,7 +86,7 @@ def waveforms(inputs_v=INPUTS, stages=STAGES, forced=None, warm=8):
     }
 
 
-def write_bench(folder, vectors, current_ua="8.8"):
+def write_bench(folder, vectors, current_ua="12.9"):
     columns = []
     for name in gain.COLUMNS:
         columns += [vectors["time"], vectors[name]]
@@ -192,8 +192,8 @@ def test_operating_point_away_from_vcm_fails(name, level):
 
 
 def test_supply_current_window():
-    gain.check_current(8.8, BIAS)
-    for current in (0.5, 5.5, 12.5, 20.0):
+    gain.check_current(12.9, BIAS)
+    for current in (0.5, 8.5, 17.5, 20.0):
         with pytest.raises(MeasurementError, match="times IBIAS"):
             gain.check_current(current, BIAS)
 
