@@ -54,8 +54,9 @@ Brefn vrefn_src 0         v = v(vdd)/2 - vref/2*v(vdd)/vdd
 Rrefn vrefn_src vrefn     {rref}
 Crefn vrefn     0         {cdec}
 
-* bias sink with 0.1 V of compliance
-Gibias ibias    0         cur = {ibias}*min(1, max(0, v(ibias)/0.1))
+* bias sink with 0.1 V of compliance, turning on smoothly as in the
+* shared supplies
+Gibias ibias    0         cur = {ibias}*0.5*(1 + tanh((v(ibias) - 0.05)/0.02))
 
 * input, stepped just after each read while A is not tracking
 .param tstep = {0.6*tclk}

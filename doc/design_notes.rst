@@ -306,6 +306,13 @@ caused it and how it was fixed. Entries that are not fixed say so.
    conversion would take about 43 CPU minutes against the 25 of the bench.
    adc_power therefore still simulates the control logic alone.
 
+   A second attempt ran the same netlist at ten times the clock rate, to
+   take the energy of one conversion from a shorter record. It cost as much
+   for each simulated microsecond, about 7 CPU minutes with either solver
+   (7.4 us would take about 50 CPU minutes), because the time steps follow
+   the cells' transitions and not the simulated time (private ngspice runs
+   at typ, 2026-12-21, stopped at 2.8 us and 1.1 us).
+
 5.10 Over-range memory on the extracted core
    With the capacitor array, CMFB and OTA simulated as extracted, the
    -0.5 V conversion that follows +0.6 V differed from the first -0.5 V
@@ -344,3 +351,21 @@ caused it and how it was fixed. Entries that are not fixed say so.
    extracts and gives 30.9 degrees at typ (signoff sim of ota_loop on a
    patched copy, 2026-12-21).
 
+
+5.12 A planted gain slip that gave no model figure
+   With one row of feedback units typed as sampling units, the gain is
+   about 2.05 and the calibration refuses every tone record of the model
+   (a12/a11 = 0.78), so model_sndr stopped without a figure and the CI run
+   of commit aefea82 did not count the model fault as caught. A refused
+   record now keeps the weighted sum's reset weights, as the converter
+   does when no weights are written, and model_sndr counts the refusals in
+   calibration_refused, whose own row allows none. The patched copy gives
+   26.6 dB at typ (signoff sim of model_sndr, 2026-12-21).
+
+5.13 Bias sink with a corner
+   The bench's IBIAS sink had 0.1 V of compliance as a clipped straight
+   line. One mismatch sample of the gain bench stopped with a timestep too
+   small during the supply ramp, at 0.21 us (sample 26 at typ, with
+   trapezoidal integration and xmu = 0.4). With the same sink turning on
+   as a tanh, the sample runs through. The sink now turns on smoothly in
+   every bench.

@@ -104,9 +104,12 @@ listed in the following table.
    * - R10
      - An over-range input left the OTA saturated into the next transfer.
      - minor
-     - The OTA is reset from phi2 of cycle 12 to the end of phi1 of cycle 0.
+     - The OTA is reset from phi2 of cycle 12 to the end of phi1 of cycle 0,
+       and B samples the reset output in phi2 of cycle 12, so it starts
+       every conversion empty. The arrays' top plates are shielded from
+       each other in the layout (design notes, section 5.10).
      - The over-range pair in adc_convert, whose second word is judged
-       against the line.
+       against the line, on the extracted core.
    * - R11
      - The longest run was planned twice per corner.
      - minor
@@ -153,8 +156,7 @@ listed in the following table.
      - serious
      - Noiseless 100 Mohm DC paths on the summing nodes and VCMFB, and no
        figure from a point more than 30 mV from VCM. Miller capacitors of
-       2.8 pF met the row but are not in use (design notes, section 2.4),
-       so the row is open.
+       2.8 pF with the tail scaled (design notes, section 2.4).
      - The noise row at every corner at 85 C, and tests/test_noise.py, in
        which outputs at 0 V give no figure.
    * - R14
@@ -187,7 +189,8 @@ listed in the following table.
      - adc_convert stopped with a timestep too small at the fast corner.
      - serious
      - The stop did not recur once each part starts from its own power-up.
-       Its cause was not traced.
+       A later stop at cold, at a clock edge, did not recur once B no longer
+       floated through the OTA reset. Neither cause was traced.
      - The function row at the fast corner.
    * - R19
      - The logic bench could not see a qualifier that moves in a gap or a

@@ -22,7 +22,9 @@ Rrefn vrefn_src vrefn {rref}
 Crefn vrefn     0 {cdec}
 
 * bias sink with 0.1 V of compliance, as a mirror on the sensor chip
-Gibias ibias 0 cur = {ibias}*min(1, max(0, v(ibias)/0.1))
+* It turns on smoothly: a corner in its curve stalled the Newton iterations
+* of a mismatch sample as the supply ramped through it.
+Gibias ibias 0 cur = {ibias}*0.5*(1 + tanh((v(ibias) - 0.05)/0.02))
 
 * input through the sensor's output impedance
 Rinp  vinp_src  vinp {rsrc}
