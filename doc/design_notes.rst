@@ -79,6 +79,20 @@ caused it and how it was fixed. Entries that are not fixed say so.
    every other phase end at slow, and one full-scale transfer took it to
    13.9 mV below. 3.45 um moves the clocked centre up by about 4 mV.
 
+2.7 Output common mode after large residue steps (open)
+   With the OTA of 2.4 and the shielded array, the output common mode
+   settles after power-up, but a large residue step at the start of a phase
+   moves it by about +90 mV while the output slews and then by about -88 mV
+   when slewing ends. The common-mode loop (0.44 MHz crossover and 53
+   degrees at typ) recovers with an overshoot, and at typ the common mode
+   still stands 12.8 mV above VCM at the phase end, 1.92 us after the step.
+   settle_us is therefore 152 us at typ and 71.6 us at cold, against 37.0 us
+   at slow and 29.3 us at fast (signoff sim of adc_convert at the four
+   corners, 2026-12-21). The stored residues are not affected (word error
+   0.008 to 0.24 LSB in the same runs). A faster and better damped
+   common-mode loop, or a more symmetric output stage, is the fix still to
+   be made.
+
 3 Comparator and clock generator
 --------------------------------
 
@@ -369,3 +383,18 @@ caused it and how it was fixed. Entries that are not fixed say so.
    trapezoidal integration and xmu = 0.4). With the same sink turning on
    as a tanh, the sample runs through. The sink now turns on smoothly in
    every bench.
+
+6 Model
+-------
+
+6.1 Wide-band SNDR of one record at cold (open)
+   model_sndr gives sndr_wide_db = 59.19 dB at cold from the low tone at
+   f_N/f_s = 0.9, against 60 dB, while the band-edge tone at the same
+   corner gives 62.79 dB and the other corners 60.46 to 61.86 dB (signoff
+   sim of model_sndr at the four corners, 2026-12-21). The same tone and
+   parameters with six other seeds give 61.39 to 63.11 dB (private runs of
+   the model). The stop band at 0.9 is a fifth of the one at 0.5, so the
+   blind weights of one record scatter more, and the design holds only
+   about 2 dB over the row. The row is open. More margin needs less noise,
+   and the noise row itself has 5 uV left at fast.
+
