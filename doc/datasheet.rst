@@ -267,18 +267,23 @@ The MDAC core (OTA, CMFB and capacitor array) is drawn in Magic from
 scripts, and the array places its units in common centroid from the same map
 that generates its schematic. The switches, comparator, clock generator and
 logic are not drawn, and the macro has no top-level layout yet. The drawn
-leaves, as measured by ``signoff run signoff/mdac.toml -j 2`` at 07:17 UTC
-on 2026-12-21 on commit d3cb468 (verdict SIGNOFF PASS), are listed in the
+leaves, as measured by ``signoff run signoff/mdac.toml -j 3`` at 11:48 UTC
+on 2026-12-21 on commit 702c2ce (verdict SIGNOFF PASS), are listed in the
 following table.
 
 =========  ===========  ======================  ===================
 Leaf       Area (um2)   LVS devices and ports   Wiring capacitance
 =========  ===========  ======================  ===================
-cap_array     12,578.7  168 and 13              632.3 fF
+cap_array     18,339.3  168 and 13              875.5 fF
 cmfb           2,513.7  21 and 11               74.6 fF
 ota           21,247.4  44 and 9                521.9 fF
-Total         36,339.8
+Total         42,100.4
 =========  ===========  ======================  ===================
+
+A grounded wall stands between every two columns of the capacitor array,
+and a grounded shield between every two of its top-plate buses, so the top
+plates of arrays A and B couple by 0.03 fF or less in the extracted
+netlist. Each top plate carries about 70 fF to ground instead.
 
 The kit's KLayout DRC deck found no violation in any leaf. Antenna rules
 were not run, and density rules were not run because no leaf is marked as
@@ -288,8 +293,8 @@ each unit's bottom plate to the sampling or feedback track by the parity of
 its row instead of by its kind, failed LVS of the capacitor array as
 required. The run simulated no mismatch on the extracted core.
 
-The leaves are shown below, as ``make layout-png`` drew them from their GDS
-for commit d3cb468.
+The leaves are shown below, as ``make layout-png`` drew them from their GDS,
+the capacitor array for commit b0672a8 and the other two for commit d3cb468.
 
 .. image:: layout_cap_array.png
    :alt: capacitor array layout
