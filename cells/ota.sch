@@ -71,13 +71,14 @@ C {lab_pin.sym} 2820 230 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 290 0 1 {name=l46 sig_type=std_logic lab=N1N}
 C {lab_pin.sym} 2780 260 0 0 {name=l47 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 2820 260 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 0 0 0 {name=M4D1 l=6u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 0 0 0 {name=M4D1 l=6u w=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3380 -30 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3380 30 0 1 {name=l50 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 3340 0 0 0 {name=l51 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 3380 0 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {CMFB mirror diode, two units, a quarter of a side} 3320 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 260 0 0 {name=M4D2 l=6u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {CMFB mirror diode, two units, half a side. The doubled current puts
+the VBL pole at 1.2 MHz, over twice the CM crossover} 3320 45 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 260 0 0 {name=M4D2 l=6u w=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3380 230 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3380 290 0 1 {name=l54 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 3340 260 0 0 {name=l55 sig_type=std_logic lab=VBL}
@@ -147,12 +148,13 @@ C {lab_pin.sym} 20 1174 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1144 0 0 {name=l103 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 20 1144 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {reference diode and VCMREF, matches MC} -40 1189 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1144 0 0 {name=MC l=8.5u w=3.45u ng=1 m=1 as=1.173p ad=1.173p ps=7.58u pd=7.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1144 0 0 {name=MC l=6u w=4.75u ng=1 m=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1114 0 1 {name=l105 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 580 1174 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1144 0 0 {name=l107 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 580 1144 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {CMFB input, W centres the clocked output common mode on VCM} 520 1189 0 0 0.18 0.18 {}
+T {CMFB input. W holds the static output CM 3.5 mV above VCM at slow,
+where the clocked converter sits lowest} 520 1189 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1144 0 0 {name=M51 l=6u w=5.4u ng=1 m=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1140 1114 0 1 {name=l109 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1140 1174 0 1 {name=l110 sig_type=std_logic lab=VSS}
@@ -174,43 +176,44 @@ C {lab_pin.sym} 2820 1114 0 1 {name=l121 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2820 1174 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 1144 0 0 {name=l123 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 2820 1144 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1430 0 0 {name=M7P1 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1430 0 0 {name=M7P1 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1400 0 1 {name=l125 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 1460 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1430 0 0 {name=l127 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 20 1430 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {output sink, 4 units, 3.2 uA a side, M6 sources the rest} -40 1475 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1430 0 0 {name=M7P2 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {output sink, 4 units, 3.5 uA a side, M6 sources the rest. The extra
+0.4 uA shortens the falling output's slew and the CM bump it makes} -40 1475 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1430 0 0 {name=M7P2 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1400 0 1 {name=l129 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 580 1460 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1430 0 0 {name=l131 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 580 1430 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1430 0 0 {name=M7P3 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1430 0 0 {name=M7P3 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1140 1400 0 1 {name=l133 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1140 1460 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 1430 0 0 {name=l135 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 1140 1430 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1430 0 0 {name=M7P4 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1430 0 0 {name=M7P4 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 1400 0 1 {name=l137 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1700 1460 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 1430 0 0 {name=l139 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 1700 1430 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1430 0 0 {name=M7N1 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1430 0 0 {name=M7N1 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2260 1400 0 1 {name=l141 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2260 1460 0 1 {name=l142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 1430 0 0 {name=l143 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 2260 1430 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1430 0 0 {name=M7N2 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1430 0 0 {name=M7N2 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 1400 0 1 {name=l145 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2820 1460 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 1430 0 0 {name=l147 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 2820 1430 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1430 0 0 {name=M7N3 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1430 0 0 {name=M7N3 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3380 1400 0 1 {name=l149 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 3380 1460 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3340 1430 0 0 {name=l151 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 3380 1430 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3920 1430 0 0 {name=M7N4 l=6u w=3.8u ng=1 m=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3920 1430 0 0 {name=M7N4 l=6u w=4.2u ng=1 m=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3940 1400 0 1 {name=l153 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 3940 1460 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3900 1430 0 0 {name=l155 sig_type=std_logic lab=VCMREF}

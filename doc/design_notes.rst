@@ -28,10 +28,12 @@ caused it and how it was fixed. Entries that are not fixed say so.
    identical units.
 
 2.2 CMFB margin
-   Without a capacitor from VCMFB to ground, the common-mode loop had 41
-   degrees at typical, because the CMFB acts through a mirror whose pole sits
-   near 1 to 3 MHz. A 0.66 pF cap_cmim halves the common-mode loop gain and
-   gives 53 to 61 degrees over the corners.
+   Without a capacitor from VCMFB to ground, the common-mode loop of the
+   first cut had 41 degrees at typical, because the CMFB acts through a
+   mirror whose pole sat near 1 to 3 MHz. A 0.66 pF cap_cmim halves the
+   common-mode loop gain and gave 53 to 61 degrees over the corners. With
+   the OTA of 2.4 the mirror pole fell to 0.72 MHz (operating point at
+   typ), and the margin to 49 degrees at fast, until note 2.7 moved it.
 
 2.3 Memory through the Miller capacitors (open)
    The OTA reset shorts OUTP to OUTN, but the Miller capacitors carry the
@@ -79,19 +81,30 @@ caused it and how it was fixed. Entries that are not fixed say so.
    every other phase end at slow, and one full-scale transfer took it to
    13.9 mV below. 3.45 um moves the clocked centre up by about 4 mV.
 
-2.7 Output common mode after large residue steps (open)
+2.7 Output common mode after large residue steps
    With the OTA of 2.4 and the shielded array, the output common mode
-   settles after power-up, but a large residue step at the start of a phase
-   moves it by about +90 mV while the output slews and then by about -88 mV
-   when slewing ends. The common-mode loop (0.44 MHz crossover and 53
-   degrees at typ) recovers with an overshoot, and at typ the common mode
-   still stands 12.8 mV above VCM at the phase end, 1.92 us after the step.
-   settle_us is therefore 152 us at typ and 71.6 us at cold, against 37.0 us
-   at slow and 29.3 us at fast (signoff sim of adc_convert at the four
-   corners, 2026-12-21). The stored residues are not affected (word error
-   0.008 to 0.24 LSB in the same runs). A faster and better damped
-   common-mode loop, or a more symmetric output stage, is the fix still to
-   be made.
+   settled after power-up, but a large residue step at the start of a phase
+   took it up by about 70 to 90 mV while the output slewed and down by about
+   60 to 90 mV when slewing ended, and at typ it still stood 12.8 mV above
+   VCM at the phase end, 1.92 us after the step. settle_us was therefore
+   152 us at typ and 71.6 us at cold (signoff sim of adc_convert at the
+   four corners, 2026-12-21). While the output slews, the falling side is
+   pulled down by its sink alone, so the common mode rises and the loop
+   winds up. The loop then rang at its 0.44 MHz crossover, because the
+   mirror pole at VBL sat at 0.72 MHz (a diode gm of 7.2 uS into 1.58 pF
+   of load gates). A smaller filter capacitor on VCMFB raised the crossover
+   but lost margin and made the phase end worse.
+
+   The mirror diode units are now the loads' 4u/6u, so the diode carries
+   twice the current and the pole sits at 1.25 MHz, and the common-mode
+   margin is 64 to 70 degrees. MC is 4.75u/6u to carry that current with
+   the static common mode at slow still 3.5 mV above VCM, and the output
+   sink is 3.5 uA a side, which keeps the amplify settling at cold at
+   0.003 %. After a full-scale step every phase now ends within 5.7 mV of
+   VCM at the four corners, and settle_us at typ is 31.2 us (signoff sim
+   runs of mdac_settle, ota_loop, noise and adc_convert, 2026-12-21). The
+   OTA draws 1.4 uA more at typ, and the noise at fast rose from 244.9 to
+   247.8 uV.
 
 3 Comparator and clock generator
 --------------------------------
