@@ -19,6 +19,14 @@ Vbs  bsap 0 {vdd/2}
 Vbb  bfbp 0 {vdd/2}
 Vbsb bsbp 0 {vdd/2}
 
+* the N sides of both arrays at VCM, so that no net floats at DC
+Vtan  tan  0 {vdd/2}
+Vbsan bsan 0 {vdd/2}
+Vbfan bfan 0 {vdd/2}
+Vtbn  tbn  0 {vdd/2}
+Vbsbn bsbn 0 {vdd/2}
+Vbfbn bfbn 0 {vdd/2}
+
 .control
 set num_threads=1
 op

@@ -412,3 +412,11 @@ caused it and how it was fixed. Entries that are not fixed say so.
    More margin needs less noise, and the noise row itself has 5 uV left at
    fast.
 
+
+5.14 Floating nets in the switch bench
+   sw_ron drives only the nets of the two switches it measures, and the
+   other plates of the capacitor array had no DC path, so every operating
+   point converged only through ngspice's transient fallback (CI run of
+   commit 90af510). The bench now holds every other plate net at VCM, and
+   each operating point converges directly, with the same time constants
+   within 0.2 ns (signoff sim of sw_ron at typ and cold, 2026-12-21).
