@@ -18,11 +18,14 @@ adc_power_logic: supply current of the synthesised control logic over one conver
 .param cpin   = 3f
 .param cwire  = 5f
 .param cout   = 5f
+.param cin    = 20f
 .csparam tstop = {tstop}
 
 * Gear stopped with a timestep too small at a PH1 edge on the buffer input
 * (ph1_in, 24.1 us). Trapezoidal integration runs through, so this deck
-* overrides the configuration's method.
+* overrides the configuration's method. Each buffer input also carries its
+* wire from the source: with the bare gate behind 1 kohm, a node of a few
+* ps, both methods stopped at clock edges.
 .option method=trap
 
 * ----------------------------------------------------------------------------
@@ -37,6 +40,8 @@ Vph1  ph1_src 0 pulse(0 {vdd} {tdclk + tgap} {tedge} {tedge} {thigh} {tclk})
 Vph2  ph2_src 0 pulse(0 {vdd} {tdclk + tclk/2 + tgap} {tedge} {tedge} {thigh} {tclk})
 Rph1  ph1_src ph1_in {rsrc}
 Rph2  ph2_src ph2_in {rsrc}
+Cph1  ph1_in  0 {cin}
+Cph2  ph2_in  0 {cin}
 Xph1  ph1 ph1_in vdd 0 sg13g2_buf_1
 Xph2  ph2 ph2_in vdd 0 sg13g2_buf_1
 
@@ -60,6 +65,7 @@ Vq    q_src 0 pwl(0 {y12*vdd}
 + {tcyc0 + 11.5*tclk + tq} {y10*vdd} {tcyc0 + 11.5*tclk + tq + tedge} {y11*vdd}
 + {tcyc0 + 12.5*tclk + tq} {y11*vdd} {tcyc0 + 12.5*tclk + tq + tedge} {y12*vdd})
 Rq    q_src q_in {rsrc}
+Cq    q_in  0 {cin}
 Xq    q q_in vdd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------

@@ -101,8 +101,9 @@ caused it and how it was fixed. Entries that are not fixed say so.
    the static common mode at slow still 3.5 mV above VCM, and the output
    sink is 3.5 uA a side, which keeps the amplify settling at cold at
    0.003 %. After a full-scale step every phase now ends within 5.7 mV of
-   VCM at the four corners, and settle_us at typ is 31.2 us (signoff sim
-   runs of mdac_settle, ota_loop, noise and adc_convert, 2026-12-21). The
+   VCM at the four corners, and settle_us is 31.2 us at typ, 35.0 us at
+   slow, 38.9 us at cold and 29.3 us at fast (signoff sim runs of
+   mdac_settle, ota_loop, noise and adc_convert, 2026-12-21). The
    OTA draws 1.4 uA more at typ, and the noise at fast rose from 244.9 to
    247.8 uV.
 
@@ -397,6 +398,15 @@ caused it and how it was fixed. Entries that are not fixed say so.
    as a tanh, the sample runs through. The sink now turns on smoothly in
    every bench.
 
+5.15 Buffer inputs of the logic power run
+   The logic run of adc_power feeds PH1, PH2 and the decisions through
+   1 kohm into kit buffers. With the logic of the new schedule, it stopped
+   with a timestep too small at a clock edge with trapezoidal integration
+   (64.5 us, CI run of commit 90af510), with gear (58.7 us) and with xmu =
+   0.4 (43.3 us). Behind 1 kohm the bare buffer input is a node of a few
+   ps. With 20 fF of wire on each buffer input both methods run through,
+   and give 0.537 and 0.531 uW for the logic (private runs at typ).
+
 6 Model
 -------
 
@@ -419,4 +429,4 @@ caused it and how it was fixed. Entries that are not fixed say so.
    point converged only through ngspice's transient fallback (CI run of
    commit 90af510). The bench now holds every other plate net at VCM, and
    each operating point converges directly, with the same time constants
-   within 0.2 ns (signoff sim of sw_ron at typ and cold, 2026-12-21).
+   within 0.3 ns (signoff sim of sw_ron at typ and cold, 2026-12-21).
