@@ -398,6 +398,14 @@ caused it and how it was fixed. Entries that are not fixed say so.
    as a tanh, the sample runs through. The sink now turns on smoothly in
    every bench.
 
+5.14 Floating nets in the switch bench
+   sw_ron drives only the nets of the two switches it measures, and the
+   other plates of the capacitor array had no DC path, so every operating
+   point converged only through ngspice's transient fallback (CI run of
+   commit 90af510). The bench now holds every other plate net at VCM, and
+   each operating point converges directly, with the same time constants
+   within 0.3 ns (signoff sim of sw_ron at typ and cold, 2026-12-21).
+
 5.15 Buffer inputs of the logic power run
    The logic run of adc_power feeds PH1, PH2 and the decisions through
    1 kohm into kit buffers. With the logic of the new schedule, it stopped
@@ -421,12 +429,3 @@ caused it and how it was fixed. Entries that are not fixed say so.
    about 2 dB over the row, which is a stretch goal and gates nothing.
    More margin needs less noise, and the noise row itself has 5 uV left at
    fast.
-
-
-5.14 Floating nets in the switch bench
-   sw_ron drives only the nets of the two switches it measures, and the
-   other plates of the capacitor array had no DC path, so every operating
-   point converged only through ngspice's transient fallback (CI run of
-   commit 90af510). The bench now holds every other plate net at VCM, and
-   each operating point converges directly, with the same time constants
-   within 0.3 ns (signoff sim of sw_ron at typ and cold, 2026-12-21).
