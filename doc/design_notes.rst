@@ -419,13 +419,14 @@ caused it and how it was fixed. Entries that are not fixed say so.
 -------
 
 6.1 Wide-band SNDR of one record at cold
-   model_sndr gives sndr_wide_db = 59.19 dB at cold from the low tone at
-   f_N/f_s = 0.9, against 60 dB, while the band-edge tone at the same
-   corner gives 62.79 dB and the other corners 60.46 to 61.86 dB (signoff
-   sim of model_sndr at the four corners, 2026-12-21). The same tone and
-   parameters with six other seeds give 61.39 to 63.11 dB (private runs of
-   the model). The stop band at 0.9 is a fifth of the one at 0.5, so the
+   With the OTA of 2.4, model_sndr gave sndr_wide_db = 59.19 dB at cold
+   from the low tone at f_N/f_s = 0.9 (signoff sim of model_sndr,
+   2026-12-21) and 58.39 dB in the CI run of commit 90af510, against 60 dB,
+   while the band-edge tone at the same corner gave 62.79 dB. The same tone
+   and parameters with six other seeds gave 61.39 to 63.11 dB (private runs
+   of the model). The stop band at 0.9 is a fifth of the one at 0.5, so the
    blind weights of one record scatter more, and the design holds only
-   about 2 dB over the row, which is a stretch goal and gates nothing.
-   More margin needs less noise, and the noise row itself has 5 uV left at
-   fast.
+   about 2 dB over the row, which is a stretch goal and gates nothing. With
+   the common-mode loop of note 2.7 the four corners give 60.10 to 61.73 dB
+   (signoff sim of model_sndr, 2026-12-21), the lowest at fast. More margin
+   needs less noise, and the noise row has 2.2 uV left at fast.
