@@ -30,7 +30,9 @@ mdac_gain: interstage gain, reference step and offset of both arrays
 * of tolerances tried (chgtol = 1e-13, with rshunt = 1e12, and the
 * configuration's own). Trapezoidal integration runs through all three
 * samples that stopped, with gains within 7e-5 and offsets within 2 uV of the
-* runs that gear finished, so this deck overrides the method.
+* runs that gear finished, so this deck overrides the method. Later stops
+* at a clock edge came from the bare kit gates behind 1 kohm, which now
+* carry their wire.
 .option method=trap
 
 * ----------------------------------------------------------------------------

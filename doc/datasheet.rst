@@ -309,53 +309,49 @@ the capacitor array for commit b0672a8 and the other two for commit d3cb468.
 -------------------------
 
 The power budget of the plan (section 6) at typical (1.2 V, 20 kS/s) is set
-against the measured figures in the following table.
+against the measured figures in the following table. The measured column
+comes from adc_power in the CI run of commit @CI@ unless the run column
+names another.
 
 ===================================  ===========  ==============  ==============================================
 Item                                 Budget (uW)  Measured (uW)   Run
 ===================================  ===========  ==============  ==============================================
-OTA with bias mirror                 9.3          9.3             ota_loop at typ, 08:26 UTC on 2026-12-21
-CMFB and comparator                  0.5          0.09            comp_offset, corner crossings run 1 at tt
-Clock generator and switch drivers   2            1.07 to 1.27    clkgen_timing, corner crossings run 1 at tt
+Analog supply, less IBIAS            16.5         17.03           adc_power, whole analog converter
 IBIAS (1 uA at VDD)                  1.2          1.2             set by the bench
-Reference and VCM charge             0.5          0.11            adc_power, CI run recorded at 38bed1d
-Logic with gated weight clocks       1            no figure       no run of the present logic
-Total                                19.2         no figure       limit 40, stretch 20
+Reference and VCM charge             0.5          0.12            adc_power
+Control logic on kit cells           1            0.54            adc_power, logic alone
+Weighted sum on kit cells            (in logic)   no figure       not simulated on transistors
+Total                                19.2         18.89           limit 40, stretch 20
 ===================================  ===========  ==============  ==============================================
 
-The OTA figure is the supply current that ota_loop prints in its transfer
-configuration, 8.76 uA with the extracted core, less the 1.0 uA of IBIAS,
-at 1.2 V. The OTA is the first cut, with Miller capacitors of 1.22 pF. A
-version with 2.8 pF and the tail current scaled (14.3 uW) met the noise row.
-It was taken out when over-range memory appeared in the whole converter,
-which the CI run then showed with the first cut as well (design notes,
-sections 2.4 and 5.10).
-The CMFB draws no static current. The reference figure comes from the first
-cut, whose logic had no weighted sum yet, and no run since has measured the
-supply power of the whole macro. The power bench still simulates the
-control logic alone, because the digital top with the weighted sum stopped
-with a timestep too small on transistors and would cost about 43
-CPU-minutes a conversion (design notes, section 5.9).
+The analog supply holds the OTA, CMFB, comparator, clock generator and
+switch drivers, whose budgets of 14, 0.5 and 2 uW make the 16.5 uW. The
+OTA draws 14.3 uA at typ in ota_loop, of which 1 uA is IBIAS, so 16.0 uW
+against its 14 uW, because its Miller capacitors were
+raised to 2.8 pF for the noise row with the tail current scaled, and its
+output sink and common-mode mirror were raised for the common-mode loop
+(design notes, sections 2.4 and 2.7). The CMFB draws no static current. The
+power bench still simulates the control logic alone, because the digital
+top with the weighted sum would cost about 43 CPU-minutes a conversion on
+transistors (design notes, section 5.9).
 
 The noise budget of the plan (section 6) at 85 C, referred to the input, is
-set against the noise bench in the following table. The figures come from
-``signoff sim signoff/legato.toml noise --corner NAME --samples 0`` at
-08:26 UTC on 2026-12-21, with the extracted core and the first-cut OTA.
+set against the noise bench in the following table, from the CI run of
+commit @CI@ with the extracted core.
 
 ==========================================  ===========  =============  ==============
 Source (uV rms)                             Budget       typ at 85 C    fast at 85 C
 ==========================================  ===========  =============  ==============
-Input sampling                              96           97.8           99.8
-Transfer of x0                              145          184.8          201.6
-One amplification, stored                   (151, 96)    217.8          239.6
-Total, root sum of squares                  208 (typ)    251.6          272.6
+Input sampling                              96           97.6           99.5
+Transfer of x0                              145          165.3          181.5
+One amplification, stored                   (151, 96)    190.7          212.1
+Total, root sum of squares                  208 (typ)    227.7          247.8
 ==========================================  ===========  =============  ==============
 
-The noise row is not met: 251.6 uV at typical and 272.6 uV at the fast
-corner against the specification's 250 uV, while slow and cold give
-237.7 uV. The plan's fix, Miller capacitors of about 2.4 pF, was built with
-2.8 pF and gave 245.0 uV at the fast corner with the extracted core, but it
-is not in use, as said above. The row stands in the pending list.
+The noise row is met at every corner, with 214.1 uV at slow and cold and
+2.2 uV of margin at fast. The transfer and the amplification are both over
+their budgets, so the total meets the specification's 250 uV only through
+the margin that the plan's 208 uV left.
 
 8 Logic
 -------
@@ -437,8 +433,6 @@ in the following table.
 ==================  ==========================================================================
 Entry               State
 ==================  ==========================================================================
-noise               251.6 uV at typical and 272.6 uV at fast against 250 uV, with the first-cut
-                    OTA (section 7 and design notes, section 2.4)
 power_weighted_sum  the power row counts the control logic alone, because the digital top with
                     the weighted sum does not fit the power bench's budget on transistors
                     (design notes, section 5.9)
@@ -447,15 +441,14 @@ ci_budget           the CI run is over its time budget (section 4 of the README)
 
 The following also stand open:
 
-- With the drawn core simulated as extracted, an over-range conversion
-  leaves 5.6 LSB of memory in the next one at slow, whichever OTA is used
-  (design notes, section 5.10).
 - The Miller capacitors carry about 0.1 LSB of memory from one operation to
   the next through the first-stage outputs (design notes, section 2.3).
-- The settling error of the extracted core grew against the schematic's
-  (design notes, section 5.8). With the first-cut OTA it stays within the
-  limit.
-- The cause of the stop of adc_convert at the fast corner (`design review
-  <design_review.rst>`_, R18) was not traced.
-- The corner crossings were run with the 2.8 pF OTA and have not been
-  repeated with the OTA in use (`Corner crossings <crossings.rst>`_).
+- The causes of the simulator stops at a clock edge (`design review
+  <design_review.rst>`_, R18, and design notes, sections 5.13 and 5.15)
+  were not traced. Each was met by a change of the bench that is recorded
+  beside it.
+- The stretch row sndr_wide holds by 0.1 dB at fast, and one record at cold
+  fell below it with an earlier OTA (design notes, section 6.1).
+- The corner crossings were run before the array was shielded and before
+  the common-mode loop was changed, and have not been repeated (`Corner
+  crossings <crossings.rst>`_).

@@ -415,6 +415,18 @@ caused it and how it was fixed. Entries that are not fixed say so.
    ps. With 20 fF of wire on each buffer input both methods run through,
    and give 0.537 and 0.531 uW for the logic (private runs at typ).
 
+5.16 Bare gates behind the gain bench's drivers
+   The gain bench drives the kit inverters of its switch drivers and the
+   comparator's clock through 1 kohm from behavioural levels. With the
+   shielded core and the OTA of note 2.7, one of the 30 mismatch samples at
+   typ stopped with a timestep too small for each integration setting tried:
+   sample 22 at the comparator's first clock edge with trapezoidal
+   integration, sample 28 at a clock edge with xmu = 0.4, and sample 25 in
+   the supply ramp once the wire below was added with xmu = 0.4 (signoff
+   sim runs of mdac_gain, 2026-12-21). A bare gate behind 1 kohm is a node
+   of a few ps. Each level now carries 20 fF of wire, and with plain
+   trapezoidal integration samples 22, 25 and 28 run through (private runs).
+
 6 Model
 -------
 

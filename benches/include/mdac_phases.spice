@@ -67,24 +67,31 @@ Bon_comp on_comp 0 v = v(phasec)*(v(k1) > 0.5)*(v(k1) < ncycles + 0.5)
 * ----------------------------------------------------------------------------
 * Switch drivers
 * ----------------------------------------------------------------------------
-* Bench levels reach every kit gate through 1 kohm. EN and ENB come from two
-* inverters on complementary levels and switch together. The clock
-* generator's buffer puts one gate delay on ENB, which cost 7% more
-* iterations here.
+* Bench levels reach every kit gate through 1 kohm and 20 fF of wire. EN and
+* ENB come from two inverters on complementary levels and switch together.
+* The clock generator's buffer puts one gate delay on ENB, which cost 7% more
+* iterations here. A bare gate behind 1 kohm is a node of a few ps, and
+* every integration method stopped on one mismatch sample or another at a
+* clock edge without the wire.
+.param cwire_gate = 20f
+
 .subckt bench_level on out vdd
 Bsrc src 0 v = v(vdd)*v(on)
 Rsrc src out 1k
+Cw   out 0   {cwire_gate}
 .ends bench_level
 
 .subckt bench_level_low on out vdd
 Bsrc src 0 v = v(vdd)*(1 - v(on))
 Rsrc src out 1k
+Cw   out 0   {cwire_gate}
 .ends bench_level_low
 
 .subckt switch_driver on en enb vdd vss
 Xon  on  onl  vdd bench_level
 Boff off_src 0 v = v(vdd)*(1 - v(on))
 Roff off_src off 1k
+Cw   off 0       {cwire_gate}
 Xen  en  off vdd vss sg13g2_inv_2
 Xenb enb onl vdd vss sg13g2_inv_2
 .ends switch_driver
