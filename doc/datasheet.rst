@@ -267,8 +267,8 @@ The MDAC core (OTA, CMFB and capacitor array) is drawn in Magic from
 scripts, and the array places its units in common centroid from the same map
 that generates its schematic. The switches, comparator, clock generator and
 logic are not drawn, and the macro has no top-level layout yet. The drawn
-leaves, as measured by ``signoff run signoff/mdac.toml -j 3`` at 11:48 UTC
-on 2026-12-21 on commit 702c2ce (verdict SIGNOFF PASS), are listed in the
+leaves, as measured by ``signoff run signoff/mdac.toml`` in the CI run of
+commit e401498 on 2026-12-21 (verdict SIGNOFF PASS), are listed in the
 following table.
 
 =========  ===========  ======================  ===================
@@ -276,8 +276,8 @@ Leaf       Area (um2)   LVS devices and ports   Wiring capacitance
 =========  ===========  ======================  ===================
 cap_array     18,339.3  168 and 13              875.5 fF
 cmfb           2,513.7  21 and 11               74.6 fF
-ota           21,247.4  44 and 9                521.9 fF
-Total         42,100.4
+ota           20,972.1  44 and 9                526.5 fF
+Total         41,825.1
 =========  ===========  ======================  ===================
 
 A grounded wall stands between every two columns of the capacitor array,
@@ -294,7 +294,8 @@ its row instead of by its kind, failed LVS of the capacitor array as
 required. The run simulated no mismatch on the extracted core.
 
 The leaves are shown below, as ``make layout-png`` drew them from their GDS,
-the capacitor array for commit b0672a8 and the other two for commit d3cb468.
+the capacitor array for commit b0672a8, the OTA for commit e401498 and the
+CMFB for commit d3cb468.
 
 .. image:: layout_cap_array.png
    :alt: capacitor array layout
@@ -310,7 +311,7 @@ the capacitor array for commit b0672a8 and the other two for commit d3cb468.
 
 The power budget of the plan (section 6) at typical (1.2 V, 20 kS/s) is set
 against the measured figures in the following table. The measured column
-comes from adc_power in the CI run of commit @CI@ unless the run column
+comes from adc_power in the CI run of commit e401498 unless the run column
 names another.
 
 ===================================  ===========  ==============  ==============================================
@@ -326,8 +327,8 @@ Total                                19.2         18.89           limit 40, stre
 
 The analog supply holds the OTA, CMFB, comparator, clock generator and
 switch drivers, whose budgets of 14, 0.5 and 2 uW make the 16.5 uW. The
-OTA draws 14.3 uA at typ in ota_loop, of which 1 uA is IBIAS, so 16.0 uW
-against its 14 uW, because its Miller capacitors were
+OTA draws 14.3 uA at typ in ota_loop (CI run of commit e401498), of which
+1 uA is IBIAS, so 16.0 uW against its 14 uW, because its Miller capacitors were
 raised to 2.8 pF for the noise row with the tail current scaled, and its
 output sink and common-mode mirror were raised for the common-mode loop
 (design notes, sections 2.4 and 2.7). The CMFB draws no static current. The
@@ -337,7 +338,7 @@ transistors (design notes, section 5.9).
 
 The noise budget of the plan (section 6) at 85 C, referred to the input, is
 set against the noise bench in the following table, from the CI run of
-commit @CI@ with the extracted core.
+commit e401498 with the extracted core.
 
 ==========================================  ===========  =============  ==============
 Source (uV rms)                             Budget       typ at 85 C    fast at 85 C
@@ -447,8 +448,9 @@ The following also stand open:
   <design_review.rst>`_, R18, and design notes, sections 5.13 and 5.15)
   were not traced. Each was met by a change of the bench that is recorded
   beside it.
-- The stretch row sndr_wide holds by 0.1 dB at fast, and one record at cold
-  fell below it with an earlier OTA (design notes, section 6.1).
+- The stretch row sndr_wide gave 59.86 dB at fast in the CI run of commit
+  e401498, 0.14 dB under its 60 dB, and one record at cold fell below it with
+  an earlier OTA (design notes, section 6.1).
 - The corner crossings were run before the array was shielded and before
   the common-mode loop was changed, and have not been repeated (`Corner
   crossings <crossings.rst>`_).

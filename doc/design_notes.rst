@@ -439,6 +439,8 @@ caused it and how it was fixed. Entries that are not fixed say so.
    of the model). The stop band at 0.9 is a fifth of the one at 0.5, so the
    blind weights of one record scatter more, and the design holds only
    about 2 dB over the row, which is a stretch goal and gates nothing. With
-   the common-mode loop of note 2.7 the four corners give 60.10 to 61.73 dB
-   (signoff sim of model_sndr, 2026-12-21), the lowest at fast. More margin
-   needs less noise, and the noise row has 2.2 uV left at fast.
+   the common-mode loop of note 2.7 the four corners gave 60.10 to 61.73 dB
+   (signoff sim of model_sndr, 2026-12-21), and with the wire of note 5.16
+   in the gain bench, whose figures the model takes, 59.86 to 62.39 dB in
+   the CI run of commit e401498, the lowest at fast. More margin needs less
+   noise, and the noise row has 2.2 uV left at fast.
