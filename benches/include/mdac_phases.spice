@@ -71,8 +71,8 @@ Bon_comp on_comp 0 v = v(phasec)*(v(k1) > 0.5)*(v(k1) < ncycles + 0.5)
 * ENB come from two inverters on complementary levels and switch together.
 * The clock generator's buffer puts one gate delay on ENB, which cost 7% more
 * iterations here. A bare gate behind 1 kohm is a node of a few ps, and
-* every integration method stopped on one mismatch sample or another at a
-* clock edge without the wire.
+* without the wire every integration setting tried stopped on one mismatch
+* sample or another, at a clock edge or in the supply ramp.
 .param cwire_gate = 20f
 
 .subckt bench_level on out vdd
